@@ -1,0 +1,28 @@
+krivco start-up at full code
+.param vvar_v=1.4 t_en=10n t_kick=40n t_step=1 supply_step=0
+.include krivco_bench.inc
+
+* BAND 8, FULL CODE, ENABLE AT 10 NS
+vtune_source tune_source 0 {vdd/2}
+vband0 band_source0 0 0
+vband1 band_source1 0 0
+vband2 band_source2 0 0
+vband3 band_source3 0 {vdd}
+ven_source en_source 0 pulse(0 {vdd} {t_en} 100p 100p 1 2)
+xen en_source 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
+vcode code_source 0 {vdd}
+xcode0 code_source 0 0 vdd_logic vdd_logic code0 sky130_fd_sc_hd__buf_2
+xcode1 code_source 0 0 vdd_logic vdd_logic code1 sky130_fd_sc_hd__buf_2
+xcode2 code_source 0 0 vdd_logic vdd_logic code2 sky130_fd_sc_hd__buf_2
+xcode3 code_source 0 0 vdd_logic vdd_logic code3 sky130_fd_sc_hd__buf_2
+xcode4 code_source 0 0 vdd_logic vdd_logic code4 sky130_fd_sc_hd__buf_2
+vstrobe cmp_clk 0 0
+
+.control
+save v(en) v(tankp) v(tankn) v(xdut.tail) v(xdut.xbank.dp0) v(xdut.xbank.dn0) v(xdut.xbank.dp1) v(xdut.xbank.dn1)
++ v(xdut.xbank.dp2) v(xdut.xbank.dn2) v(xdut.xbank.dp3) v(xdut.xbank.dn3) v(band0) v(band1) v(band2) v(band3)
+tran 5p 400n 0 5p
+linearize
+write startup.raw v(en) v(tankp) v(tankn) v(xdut.tail) v(xdut.xbank.dp0) v(xdut.xbank.dn0) v(xdut.xbank.dp1)
++ v(xdut.xbank.dn1) v(xdut.xbank.dp2) v(xdut.xbank.dn2) v(xdut.xbank.dp3) v(xdut.xbank.dn3) v(band0) v(band1) v(band2) v(band3)
+.endc

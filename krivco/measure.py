@@ -1,0 +1,124 @@
+"""Waveform measurements for the krivco benches."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_raw(path):
+    """Vectors of a real, binary ngspice raw file, by lower-case name."""
+    try:
+        blob = Path(path).read_bytes()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary section")
+    header = blob[:marker].decode(errors="replace").split("\n")
+    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    if fields.get("Flags", "").lower() != "real":
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, not real")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        first = next(index for index, line in enumerate(header) if line.startswith("Variables:")) + 1
+        names = [header[first + row].split()[1].lower() for row in range(count)]
+    except (KeyError, ValueError, StopIteration, IndexError):
+        raise MeasureError(f"{path}: garbled header") from None
+    body = blob[marker + len("Binary:\n"):]
+    if len(body) != 8 * count * points or points < 2:
+        raise MeasureError(f"{path}: {len(body)} bytes where {count} x {points} values were announced")
+    data = np.frombuffer(body, dtype="<f8")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not a number")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in the given direction."""
+    above = value >= level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_crossing(time, value, level, rising=True, after=0.0):
+    found = crossings(time, value, level, rising)
+    found = found[found >= after]
+    if found.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after:.4g} s")
+    return found[0]
+
+
+def window(time, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds no samples")
+    return inside
+
+
+def frequency(time, value, start, stop):
+    """Mean frequency from the rising zero crossings of a differential signal inside the window."""
+    edges = crossings(time, value, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"fewer than three cycles between {start:.4g} and {stop:.4g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def cycle_amplitudes(time, value, start=None, stop=None):
+    """(centre time, half peak-to-peak) of each whole cycle, cut at rising zero crossings."""
+    edges = crossings(time, value, 0.0)
+    if start is not None:
+        edges = edges[(edges >= start) & (edges <= stop)]
+    centres, amplitudes = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time <= last)
+        if np.count_nonzero(inside) < 4:
+            continue
+        centres.append(0.5 * (first + last))
+        amplitudes.append(0.5 * (value[inside].max() - value[inside].min()))
+    return np.array(centres), np.array(amplitudes)
+
+
+def amplitude(time, value, start, stop):
+    """Mean differential peak amplitude over the whole cycles inside the window."""
+    _, amplitudes = cycle_amplitudes(time, value, start, stop)
+    if amplitudes.size < 2:
+        raise MeasureError(f"fewer than two cycles between {start:.4g} and {stop:.4g} s")
+    return float(amplitudes.mean())
+
+
+def settle_time(time, value, start, final_start, final_stop, share=0.9):
+    """Time from start until the cycle amplitude first reaches share of its mean in the final window."""
+    final = amplitude(time, value, final_start, final_stop)
+    centres, amplitudes = cycle_amplitudes(time, value)
+    reached = np.nonzero((centres >= start) & (amplitudes >= share * final))[0]
+    if reached.size == 0:
+        raise MeasureError(f"the amplitude never reaches {share:.0%} of {final:.4g}")
+    return centres[reached[0]] - start
+
+
+def mean(time, value, start, stop):
+    inside = window(time, start, stop)
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def level_at(time, value, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the run")
+    return float(np.interp(when, time, value))
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("nothing to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])

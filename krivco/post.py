@@ -1,0 +1,227 @@
+"""Figures of the krivco benches, from the waveforms that each deck writes into its run folder."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from krivco.measure import (MeasureError, amplitude, crossings, first_crossing, frequency, level_at, mean, read_raw,
+                            settle_time, worst)
+
+TARGET_SHARE = 0.65  # calibrated differential peak, of the supply
+TRIP_SHARE = 0.627  # designed comparator trip, of the supply
+OSCILLATING_V = 0.1  # least differential amplitude that counts as oscillation
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def folder():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise MeasureError("SIGNOFF_DIR is not set") from None
+
+
+def need(waves, *names):
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise MeasureError(f"the waveforms lack {', '.join(missing)}")
+    return [waves[name] for name in names]
+
+
+def stress(waves, start=0.0):
+    """Peak device voltages of the pair and the bank switches from start on."""
+    time, tankp, tankn, tail = need(waves, "time", "v(tankp)", "v(tankn)", "v(xdut.tail)")
+    after = time >= start
+    figures = {
+        "pair_vgd_peak_v": float(np.abs(tankp - tankn)[after].max()),
+        "pair_vds_peak_v": float(np.maximum(tankp, tankn)[after].max() - tail[after].min()),
+    }
+    bank_vds, bank_low = [], []
+    for bit in range(4):
+        drain_p, drain_n = need(waves, f"v(xdut.xbank.dp{bit})", f"v(xdut.xbank.dn{bit})")
+        bank_vds.append(np.abs(drain_p - drain_n)[after].max())
+        bank_low.append(min(drain_p[after].min(), drain_n[after].min()))
+    figures["bank_vds_peak_v"] = float(max(bank_vds))
+    figures["bank_drain_min_v"] = float(min(bank_low))
+    return figures
+
+
+def startup(waves, vdd):
+    time, enable, tankp, tankn = need(waves, "time", "v(en)", "v(tankp)", "v(tankn)")
+    differential = tankp - tankn
+    t_enable = first_crossing(time, enable, vdd / 2)
+    stop = time[-1]
+    try:
+        final = amplitude(time, differential, stop - 50e-9, stop)
+    except MeasureError:
+        final = 0.0
+    if final < OSCILLATING_V:
+        # No oscillation: t90 lies beyond the run, so the run's length is printed as its least value.
+        print(f"no oscillation: {final:.3g} V at the end of the run")
+        t90 = stop - t_enable
+    else:
+        t90 = settle_time(time, differential, t_enable, stop - 50e-9, stop)
+    figures = {"t90_ns": t90 * 1e9, "amp_full_code_v": final}
+    figures.update(stress(waves))
+    return figures
+
+
+def code_at(waves, when, vdd):
+    bits = [level_at(waves["time"], waves[f"v(code{bit})"], when) > vdd / 2 for bit in range(5)]
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def trials(waves, vdd, t_done):
+    """(strobe time, differential amplitude before it, decision, supply current) for each trial up to done."""
+    time, strobe, decision, tankp, tankn, current = need(waves, "time", "v(cmp_clk)", "v(cmp)", "v(tankp)", "v(tankn)",
+                                                           "i(vsupply)")
+    rises = crossings(time, strobe, vdd / 2)
+    falls = crossings(time, strobe, vdd / 2, rising=False)
+    found = []
+    for rise in rises[rises < t_done]:
+        later = falls[falls > rise]
+        if later.size == 0:
+            raise MeasureError(f"the strobe at {rise * 1e9:.1f} ns never falls")
+        passed = level_at(time, decision, later[0] - 1e-9) > vdd / 2
+        found.append((rise, amplitude(time, tankp - tankn, rise - 15e-9, rise), passed,
+                      -mean(time, current, rise - 15e-9, rise)))
+    if not found:
+        raise MeasureError("no strobe before done")
+    return found
+
+
+def trip_bracket(records, vdd):
+    """Trip error in % of the designed trip: the mid point between the largest failing and the smallest passing amplitude."""
+    passing = [amp for _, amp, passed, _ in records if passed]
+    failing = [amp for _, amp, passed, _ in records if not passed]
+    if not passing or not failing:
+        raise MeasureError("the trials do not bracket the trip: every one passed or every one failed")
+    low, high = max(failing), min(passing)
+    trip = TRIP_SHARE * vdd
+    return 100 * ((low + high) / 2 / trip - 1), 100 * abs(high - low) / 2 / trip
+
+
+def step_time(time, source):
+    """When the supply source leaves its first level by more than 25 mV."""
+    moved = np.nonzero(np.abs(source - source[0]) > 0.025)[0]
+    if moved.size == 0:
+        raise MeasureError("the supply never steps")
+    return time[moved[0]]
+
+
+def calibration(waves, vdd):
+    time, enable, done, fail, source = need(waves, "time", "v(en_source)", "v(done)", "v(fail)", "v(supply)")
+    t_step = step_time(time, source)
+    tankp, tankn, outp, outn, pin, current = need(waves, "v(tankp)", "v(tankn)", "v(outp)", "v(outn)", "v(vdd_ip)",
+                                                  "i(vsupply)")
+    t_enable = first_crossing(time, enable, vdd / 2)
+    t_done = first_crossing(time, done, vdd / 2, after=t_enable)
+    before = (t_done + 60e-9, t_step - 5e-9)
+    after = (t_step + 150e-9, time[-1])
+    if before[1] - before[0] < 30e-9:
+        raise MeasureError(f"done at {t_done * 1e9:.1f} ns leaves no window before the supply step")
+    tank, output = tankp - tankn, outp - outn
+    pin_before, pin_after = mean(time, pin, *before), mean(time, pin, *after)
+    amp = amplitude(time, tank, *before)
+    f_before, f_after = frequency(time, output, *before), frequency(time, output, *after)
+    records = trials(waves, vdd, t_done)
+    trip_error, trip_resolution = trip_bracket(records, pin_before)
+    figures = {
+        "t_cal_ns": (t_done - t_enable) * 1e9,
+        "landing_code": code_at(waves, t_done + 10e-9, vdd),
+        "fail_flag": float(level_at(time, fail, t_done + 10e-9) > vdd / 2),
+        "amp_v": amp,
+        "amp_err_pct": 100 * (amp / (TARGET_SHARE * pin_before) - 1),
+        "trip_err_pct": trip_error,
+        "trip_resolution_pct": trip_resolution,
+        "power_mw": -mean(time, current, *before) * vdd * 1e3,
+        "f_out_ghz": f_before * 1e-9,
+        "out_swing_v": amplitude(time, output, *before),
+        "pushing_mhz_per_v": abs(f_after - f_before) / abs(pin_after - pin_before) * 1e-6,
+    }
+    for index, (when, amp_trial, passed, supply_current) in enumerate(records):
+        print(f"trial {index}: strobe {when * 1e9:.1f} ns, amplitude {amp_trial:.4f} V, "
+              f"{'pass' if passed else 'fail'}, supply {supply_current * 1e3:.3f} mA")
+    figures.update(stress(waves))
+    return figures
+
+
+def segments(time, code):
+    """(start, stop, value) of each run of equal values."""
+    changes = np.nonzero(np.diff(code) != 0)[0]
+    starts = np.concatenate(([0], changes + 1))
+    stops = np.concatenate((changes, [code.size - 1]))
+    return [(time[start], time[stop], int(code[start])) for start, stop in zip(starts, stops)]
+
+
+def tuning(waves, vdd):
+    time, enable, done, tankp, tankn, pin, tune = need(waves, "time", "v(en_source)", "v(done)", "v(tankp)", "v(tankn)",
+                                                       "v(vdd_ip)", "v(vtune)")
+    bands = need(waves, "v(band0)", "v(band1)", "v(band2)", "v(band3)")
+    tank = tankp - tankn
+    band = sum((level > vdd / 2).astype(int) << bit for bit, level in enumerate(bands))
+    state = band + 16 * (tune > vdd / 2)
+    t_enable = first_crossing(time, enable, vdd / 2)
+    finished = crossings(time, done, vdd / 2)
+    finished = finished[finished > t_enable]
+    if finished.size != 3:
+        raise MeasureError(f"expected three calibrations, found {finished.size} rises of done")
+    sweep_end = first_crossing(time, enable, vdd / 2, rising=False)
+    found = {}
+    for start, stop, value in segments(time, state):
+        if start > finished[0] and stop <= sweep_end and stop - start >= 30e-9:
+            found[value] = frequency(time, tank, stop - 20e-9, stop)
+    missing = [f"band {value % 16} at vtune {'high' if value >= 16 else 'low'}" for value in range(32) if value not in found]
+    if missing:
+        raise MeasureError(f"no settled window for {', '.join(missing)}")
+    for number in range(16):
+        print(f"band {number}: {found[number] * 1e-9:.4f} to {found[number + 16] * 1e-9:.4f} GHz")
+    figures = {
+        "f_low_ghz": found[15] * 1e-9,
+        "f_high_ghz": found[16] * 1e-9,
+        "overlap_mhz": min(found[number + 16 + 1] - found[number] for number in range(15)) * 1e-6,
+    }
+    edges = []
+    for when in finished[1:]:
+        amp = amplitude(time, tank, when + 40e-9, when + 100e-9)
+        edges.append(100 * (amp / (TARGET_SHARE * mean(time, pin, when + 40e-9, when + 100e-9)) - 1))
+        print(f"recalibrated at {when * 1e9:.1f} ns: code {code_at(waves, when + 10e-9, vdd)}, amplitude {amp:.4f} V")
+    return figures, edges
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in ("startup", "cal", "tune"):
+        raise MeasureError("usage: python3 -m krivco.post startup|cal|tune")
+    vdd = supply()
+    waves = read_raw(folder() / f"{arguments[0]}.raw")
+    if arguments[0] == "startup":
+        report(startup(waves, vdd))
+    elif arguments[0] == "cal":
+        report(calibration(waves, vdd))
+    else:
+        figures, edges = tuning(waves, vdd)
+        report(figures)
+        for error in edges:
+            report({"amp_edge_err_pct": error})
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
