@@ -1,19 +1,21 @@
 krivco calibration with the FSM
-.param vvar_v=1.4 t_kick=95n t_step=1u
+.param vvar_v=1.4 t_kick=80n t_step=900n edge=0
+.param band={edge == 1 ? 0 : edge == 2 ? 15 : 8}
 .param supply_step={vdd+0.05 > 1.98 ? -0.05 : 0.05}
 .include krivco_bench.inc
 .include fsm_io.inc
 
-* BAND 8
-vtune_source tune_source 0 {vdd/2}
-vband0 band_source0 0 0
-vband1 band_source1 0 0
-vband2 band_source2 0 0
-vband3 band_source3 0 {vdd}
+* BAND 8 AT MID VTUNE, OR AN END OF THE RANGE
+* edge 1 is the top of the range (band 0, vtune high), edge 2 the bottom (band 15, vtune low)
+vtune_source tune_source 0 {edge == 1 ? vdd - 0.2 : edge == 2 ? 0.2 : vdd/2}
+vband0 band_source0 0 {vdd*(band%2)}
+vband1 band_source1 0 {vdd*(floor(band/2)%2)}
+vband2 band_source2 0 {vdd*(floor(band/4)%2)}
+vband3 band_source3 0 {vdd*(floor(band/8)%2)}
 
 * FSM: 40 MHz CLOCK, ENABLE AT 20 NS, FLOOR 8
-vclock clock_source 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
-ven_source en_source 0 pulse(0 {vdd} 20n 100p 100p 1 2)
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
+ven_source en_source 0 pulse(0 {vdd} 20n 100p 100p 10u 20u)
 vfloor_low floor_low 0 0
 vfloor_high floor_high 0 {vdd}
 xfsm vdd_logic 0 clock_source en_source floor_low floor_low floor_low floor_high floor_low cmp
@@ -23,7 +25,7 @@ xfsm vdd_logic 0 clock_source en_source floor_low floor_low floor_low floor_high
 save v(en_source) v(done) v(fail) v(cmp_clk) v(cmp) v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(supply) i(vsupply)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.tail) v(xdut.xbank.dp0) v(xdut.xbank.dn0)
 + v(xdut.xbank.dp1) v(xdut.xbank.dn1) v(xdut.xbank.dp2) v(xdut.xbank.dn2) v(xdut.xbank.dp3) v(xdut.xbank.dn3)
-tran 5p 1.3u 0 5p
+tran 5p 1.15u 0 5p
 linearize
 write cal.raw v(en_source) v(done) v(fail) v(cmp_clk) v(cmp) v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(supply) i(vsupply)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.tail) v(xdut.xbank.dp0) v(xdut.xbank.dn0)

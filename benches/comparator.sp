@@ -1,11 +1,64 @@
-comparator smoke
+krivco_comparator: +-3 mV strobes, decision held through the reset that follows
+* The common mode follows the detector's hold level over supply, where a PMOS input has least drive.
+.param cm = {0.64 + (vdd - 1.62) * 0.61 / 0.36}
+.param dv = 3m
+
 vdd vdd 0 {vdd}
-vck ck 0 pulse(0 {vdd} 1n 100p 100p 12.4n 25n)
-xb ck 0 0 vdd vdd ckb sky130_fd_sc_hd__buf_2
-xdut vdd 0 ckb inp 0 out krivco_comparator
-rl out vdd 10k
-vin inp 0 0.9
+vck ck 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
+xck ck 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+xdut vdd 0 cmp_clk inp inn cmp krivco_comparator
+ccmp cmp 0 5f
+
+* differential steps at 18.5, 43.5, 68.5, 93.5, 118.5 ns (0.1 ns ramps)
+vsp sp 0 pwl(0 {cm-dv/2} 18.5n {cm-dv/2} 18.6n {cm+dv/2} 43.5n {cm+dv/2} 43.6n {cm-dv/2}
++ 68.5n {cm-dv/2} 68.6n {cm+dv/2} 93.5n {cm+dv/2} 93.6n {cm-dv/2} 118.5n {cm-dv/2} 118.6n {cm+dv/2})
+vsn sn 0 pwl(0 {cm+dv/2} 18.5n {cm+dv/2} 18.6n {cm-dv/2} 43.5n {cm-dv/2} 43.6n {cm+dv/2}
++ 68.5n {cm+dv/2} 68.6n {cm-dv/2} 93.5n {cm-dv/2} 93.6n {cm+dv/2} 118.5n {cm+dv/2} 118.6n {cm-dv/2})
+rsp sp inp 2k
+rsn sn inn 2k
+chp inp 0 0.5p
+chn inn 0 0.5p
+
 .control
-tran 10p 50n
-meas tran vmax max v(out)
+tran 5p 155n
+* cmp_clk rising edges of the five +-3 mV strobes
+meas tran c1 when v(cmp_clk)={vdd/2} rise=2
+meas tran c2 when v(cmp_clk)={vdd/2} rise=3
+meas tran c3 when v(cmp_clk)={vdd/2} rise=4
+meas tran c4 when v(cmp_clk)={vdd/2} rise=5
+meas tran c5 when v(cmp_clk)={vdd/2} rise=6
+* cmp crossings: +3 mV strobes rise, -3 mV strobes fall
+meas tran d1 when v(cmp)={vdd/2} rise=1 from=29n to=42n
+meas tran d2 when v(cmp)={vdd/2} fall=1 from=54n to=67n
+meas tran d3 when v(cmp)={vdd/2} rise=1 from=79n to=92n
+meas tran d4 when v(cmp)={vdd/2} fall=1 from=104n to=117n
+meas tran d5 when v(cmp)={vdd/2} rise=1 from=129n to=142n
+* levels just before the next rising edge, after the whole reset
+meas tran p1 find v(cmp) at=54.8n
+meas tran n1 find v(cmp) at=79.8n
+meas tran p2 find v(cmp) at=104.8n
+meas tran n2 find v(cmp) at=129.8n
+meas tran p3 find v(cmp) at=154.8n
+let cmk = (v(inp) + v(inn)) / 2 - (v(sp) + v(sn)) / 2
+meas tran kmax max cmk from=20n to=155n
+let r = vector(5)
+let r[0] = d1 - c1
+let r[1] = d2 - c2
+let r[2] = d3 - c3
+let r[3] = d4 - c4
+let r[4] = d5 - c5
+let resolve_ns = vecmax(r) * 1e9
+let cmp_pos_v = p1
+if p2 < cmp_pos_v
+  let cmp_pos_v = p2
+end
+if p3 < cmp_pos_v
+  let cmp_pos_v = p3
+end
+let cmp_neg_v = n1
+if n2 > cmp_neg_v
+  let cmp_neg_v = n2
+end
+let kick_mv = kmax * 1e3
+print cmp_pos_v cmp_neg_v resolve_ns kick_mv
 .endc

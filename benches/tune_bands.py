@@ -2,11 +2,10 @@
 
 from pathlib import Path
 
-BAND_TIME = 40e-9  # one band, settling and measurement
+BAND_TIME = 30e-9  # one band, settling and measurement
 EDGE = 100e-12
 CAL_BAND = 8
-SWEEPS = (850e-9, 1650e-9)  # first band of each sweep, vtune low then high
-EDGES = ((2290e-9, 0), (3250e-9, 15))  # band held for each recalibration at the ends of the range
+SWEEPS = (800e-9, 1400e-9)  # first band of each sweep, vtune low then high
 
 
 def schedule():
@@ -14,7 +13,6 @@ def schedule():
     changes = [(0.0, CAL_BAND)]
     for start in SWEEPS:
         changes += [(start + band * BAND_TIME, band) for band in range(16)]
-    changes += list(EDGES)
     return changes
 
 

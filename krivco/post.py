@@ -162,8 +162,7 @@ def segments(time, code):
 
 
 def tuning(waves, vdd):
-    time, enable, done, tankp, tankn, pin, tune = need(waves, "time", "v(en_source)", "v(done)", "v(tankp)", "v(tankn)",
-                                                       "v(vdd_ip)", "v(vtune)")
+    time, enable, done, tankp, tankn, tune = need(waves, "time", "v(en_source)", "v(done)", "v(tankp)", "v(tankn)", "v(vtune)")
     bands = need(waves, "v(band0)", "v(band1)", "v(band2)", "v(band3)")
     tank = tankp - tankn
     band = sum((level > vdd / 2).astype(int) << bit for bit, level in enumerate(bands))
@@ -171,13 +170,12 @@ def tuning(waves, vdd):
     t_enable = first_crossing(time, enable, vdd / 2)
     finished = crossings(time, done, vdd / 2)
     finished = finished[finished > t_enable]
-    if finished.size != 3:
-        raise MeasureError(f"expected three calibrations, found {finished.size} rises of done")
-    sweep_end = first_crossing(time, enable, vdd / 2, rising=False)
+    if finished.size != 1:
+        raise MeasureError(f"expected one calibration, found {finished.size} rises of done")
     found = {}
     for start, stop, value in segments(time, state):
-        if start > finished[0] and stop <= sweep_end and stop - start >= 30e-9:
-            found[value] = frequency(time, tank, stop - 20e-9, stop)
+        if start > finished[0] and stop - start >= 25e-9:
+            found[value] = frequency(time, tank, stop - 15e-9, stop)
     missing = [f"band {value % 16} at vtune {'high' if value >= 16 else 'low'}" for value in range(32) if value not in found]
     if missing:
         raise MeasureError(f"no settled window for {', '.join(missing)}")
@@ -188,12 +186,7 @@ def tuning(waves, vdd):
         "f_high_ghz": found[16] * 1e-9,
         "overlap_mhz": min(found[number + 16 + 1] - found[number] for number in range(15)) * 1e-6,
     }
-    edges = []
-    for when in finished[1:]:
-        amp = amplitude(time, tank, when + 40e-9, when + 100e-9)
-        edges.append(100 * (amp / (TARGET_SHARE * mean(time, pin, when + 40e-9, when + 100e-9)) - 1))
-        print(f"recalibrated at {when * 1e9:.1f} ns: code {code_at(waves, when + 10e-9, vdd)}, amplitude {amp:.4f} V")
-    return figures, edges
+    return figures
 
 
 def report(figures):
@@ -213,10 +206,7 @@ def main(arguments):
     elif arguments[0] == "cal":
         report(calibration(waves, vdd))
     else:
-        figures, edges = tuning(waves, vdd)
-        report(figures)
-        for error in edges:
-            report({"amp_edge_err_pct": error})
+        report(tuning(waves, vdd))
 
 
 if __name__ == "__main__":

@@ -256,40 +256,34 @@ def tuning_record(vdd=1.8):
     low = {band: 2.9e9 - 40e6 * band - (20e6 if band >= 6 else 0.0) for band in range(16)}
     high = {band: low[band] + 70e6 for band in range(16)}
     step = 10e-12
-    time = np.arange(0, 2.4e-6, step)
+    time = np.arange(0, 1.9e-6, step)
     band = np.full(time.size, 8)
-    tune_high = np.zeros(time.size, dtype=bool)
-    for sweep, start in enumerate((300e-9, 1000e-9)):
+    for start in (800e-9, 1400e-9):
         for number in range(16):
-            band[(time >= start + number * 40e-9) & (time < start + (number + 1) * 40e-9)] = number
-        if sweep == 1:
-            tune_high[time >= start - 50e-9] = True
-    band[time >= 1640e-9] = 0
-    band[time >= 2000e-9] = 15
-    tune_high[time >= 2000e-9] = False
+            band[(time >= start + number * 30e-9) & (time < start + (number + 1) * 30e-9)] = number
+    band[time >= 1880e-9] = 15
+    tune_high = time >= 1281e-9
     freq = np.array([high[b] if h else low[b] for b, h in zip(band, tune_high)])
     phase = 2 * math.pi * np.cumsum(freq) * step
-    envelope = np.full(time.size, 1.17)
-    envelope[(time >= 1700e-9) & (time < 2000e-9)] = 1.17 * 1.05
-    envelope[time >= 2100e-9] = 1.17 * 0.93
-    tank = envelope * np.sin(phase)
-    enable = np.where((time >= 20e-9) & ~((time >= 1650e-9) & (time < 1660e-9)) & ~((time >= 2010e-9) & (time < 2020e-9)), vdd, 0.0)
-    done = np.where(((time >= 250e-9) & (time < 1650e-9)) | ((time >= 1680e-9) & (time < 2010e-9)) | (time >= 2060e-9), vdd, 0.0)
-    waves = {"time": time, "v(en_source)": enable, "v(done)": done, "v(tankp)": vdd + tank / 2, "v(tankn)": vdd - tank / 2,
-             "v(vdd_ip)": np.full(time.size, vdd), "v(vtune)": np.where(tune_high, vdd - 0.2, 0.2)}
+    tank = 1.17 * np.sin(phase)
+    waves = {"time": time, "v(en_source)": np.where(time >= 20e-9, vdd, 0.0), "v(done)": np.where(time >= 700e-9, vdd, 0.0),
+             "v(tankp)": vdd + tank / 2, "v(tankn)": vdd - tank / 2, "v(vtune)": np.where(tune_high, vdd - 0.2, 0.2)}
     for bit in range(4):
         waves[f"v(band{bit})"] = vdd * ((band >> bit) & 1).astype(float)
-    for bit in range(5):
-        waves[f"v(code{bit})"] = np.full(time.size, vdd * ((12 >> bit) & 1))
     return waves
 
 
 def test_tuning_figures_of_a_known_record():
-    figures, edges = post.tuning(tuning_record(), 1.8)
+    figures = post.tuning(tuning_record(), 1.8)
     assert figures["f_low_ghz"] == pytest.approx((2.9e9 - 600e6 - 20e6) * 1e-9, rel=1e-5)
     assert figures["f_high_ghz"] == pytest.approx(2.97, rel=1e-5)
     assert figures["overlap_mhz"] == pytest.approx(10, abs=0.5)
-    assert edges == [pytest.approx(5.0, abs=0.3), pytest.approx(-7.0, abs=0.3)]
+
+
+def test_tuning_with_bands_swapped_finds_the_gap():
+    waves = tuning_record()
+    waves["v(band0)"], waves["v(band1)"] = waves["v(band1)"], waves["v(band0)"]
+    assert post.tuning(waves, 1.8)["overlap_mhz"] < 0
 
 
 def test_tuning_needs_every_band():

@@ -1,0 +1,52 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was brought up, with its cause and the fix that the design or
+bench now carries. Figures come from schematic simulations through ``signoff sim`` unless the entry says otherwise.
+
+Oscillator core
+---------------
+
+- **Start-up does not wait for the kick.** At full code the differential mode grows with a time constant near
+  0.2 ns, so the startup bench oscillates from the solver's residue within a few nanoseconds of the enable edge,
+  well before the 10 mV kick 30 ns later. The kick is kept as the plan places it, and t90 is counted from en.
+  A physical tank is seeded the same way by device noise, so the figure stands, but it is a bound on the growth
+  and the tail's turn-on, not a measure of the kick.
+- **A dead oscillator passed the start-up figure.** With no oscillation the final amplitude is zero, so every
+  cycle reached "90% of final" and t90 read 0.24 ns. The measurement now needs 0.1 V of final amplitude to call it
+  oscillation, and otherwise reports the run length after enable as the least t90, which fails the row.
+- **Tank loss is lower than the plan assumed.** The first run landed near code 12 (6.2 mA) for 0.65 vdd at band 8,
+  not 14 to 17, because the tank's parallel resistance is higher than the 130 ohm per side of the phase-noise
+  budget. One LSB is then about 9% of amplitude rather than 7%, which eats into the amplitude margin.
+- **Amplitude at a frozen code moves strongly with band.** At code 12 the amplitude ran from 0.93 V (band 15, low
+  vtune) to 1.69 V (band 0, high vtune) at typical. A band change must be followed by a new calibration.
+
+Amplitude detection
+-------------------
+
+- **Replica with an identical sink.** The followers' loss is about 0.1 V and does not scale with vdd, so a replica
+  with the same sink gave -3.5% and +4.2% trip error at the supply-temperature crossings. The replica now runs two
+  followers at four times a peak follower's average current.
+- **Attenuator against the follower gate.** Small unit MIMs with a 4/1 follower moved the attenuation by 1 to 2%
+  over the cap corners, because the gate capacitance does not follow the MIMs. A 3/0.5 follower with larger MIMs of
+  equal perimeter-to-area ratio holds it within 1%.
+- **Slow droop.** A 0.41 pF hold at 3.8 uA drooped 7.5 mV/ns. A 102 fF hold with a 102 fF filter gives 14 to 17 mV/ns.
+- **Hold ripple.** 3 to 4 mV of ripple made the trip depend on where the strobe fell in the cycle. An 11 kohm and
+  102 fF filter before the comparator brings it to 0.2 mV.
+- **Comparator offset.** The kit's pfet mismatch is 5.9 mV um, not the 5 mV um first assumed, and the cross-coupled
+  PMOS add their own mismatch at about 0.16 of its value. The input pair is 420/0.5 a side and the cross-coupled PMOS
+  20 um, which gave 1.13 mV sigma in 40 fixed-seed samples at typical (scratch runs).
+- **Comparator headroom.** The PMOS input needs about 0.95 V between vdd and its common mode at slow_cold to resolve
+  in 2 ns. At a fixed 0.8 V common mode it took 3.7 ns. The bench follows the detector's output level over corners.
+
+Logic and co-simulation
+-----------------------
+
+- **Unknown input band clocked the FSM twice.** An adc_bridge reports an unknown state between in_low and in_high,
+  and Icarus takes 0 to x and x to 1 as two rising edges. Every input bridge has a single threshold at vdd/2.
+- **No reset at time zero.** en is low before Icarus starts, so the asynchronous reset sees no falling edge and the
+  flops stay unknown until the first clock edge. The benches hold en low across that edge.
+- **Clock edges stalled the transient.** With the whole analog block attached, ngspice stopped with "timestep too
+  small" on the clock source at the first clock edge after the enable, whatever the edge time or integration method.
+  A charge tolerance of 1e-16 (default 1e-14) in the simulator options cleared it, and the clock now starts with a
+  rising edge at time zero as the FSM bench does.
