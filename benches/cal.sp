@@ -1,5 +1,5 @@
 krivco calibration with the FSM
-.param vvar_v=1.4 t_kick=80n t_step=900n edge=0
+.param vvar_v=1.4 t_kick=80n t_step=900n edge=0 floor_code=8
 .param band={edge == 1 ? 0 : edge == 2 ? 15 : 8}
 .param supply_step={vdd+0.05 > 1.98 ? -0.05 : 0.05}
 .include krivco_bench.inc
@@ -13,12 +13,15 @@ vband1 band_source1 0 {vdd*(floor(band/2)%2)}
 vband2 band_source2 0 {vdd*(floor(band/4)%2)}
 vband3 band_source3 0 {vdd*(floor(band/8)%2)}
 
-* FSM: 40 MHz CLOCK, ENABLE AT 20 NS, FLOOR 8
+* FSM: 40 MHz CLOCK, ENABLE AT 20 NS
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 ven_source en_source 0 pulse(0 {vdd} 20n 100p 100p 10u 20u)
-vfloor_low floor_low 0 0
-vfloor_high floor_high 0 {vdd}
-xfsm vdd_logic 0 clock_source en_source floor_low floor_low floor_low floor_high floor_low cmp
+vfloor0 floor0 0 {vdd*(floor_code%2)}
+vfloor1 floor1 0 {vdd*(floor(floor_code/2)%2)}
+vfloor2 floor2 0 {vdd*(floor(floor_code/4)%2)}
+vfloor3 floor3 0 {vdd*(floor(floor_code/8)%2)}
+vfloor4 floor4 0 {vdd*(floor(floor_code/16)%2)}
+xfsm vdd_logic 0 clock_source en_source floor0 floor1 floor2 floor3 floor4 cmp
 + code0 code1 code2 code3 code4 cmp_clk done fail en krivco_fsm_io
 
 .control

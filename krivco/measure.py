@@ -114,11 +114,3 @@ def level_at(time, value, when):
     if not time[0] <= when <= time[-1]:
         raise MeasureError(f"{when:.4g} s lies outside the run")
     return float(np.interp(when, time, value))
-
-
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise MeasureError("nothing to pick a worst from")
-    return float(values[np.argmax(np.abs(values))])

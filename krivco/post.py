@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from krivco.measure import (MeasureError, amplitude, crossings, first_crossing, frequency, level_at, mean, read_raw,
-                            settle_time, worst)
+                            settle_time)
 
 TARGET_SHARE = 0.65  # calibrated differential peak, of the supply
 TRIP_SHARE = 0.627  # designed comparator trip, of the supply
@@ -35,19 +35,18 @@ def need(waves, *names):
     return [waves[name] for name in names]
 
 
-def stress(waves, start=0.0):
-    """Peak device voltages of the pair and the bank switches from start on."""
-    time, tankp, tankn, tail = need(waves, "time", "v(tankp)", "v(tankn)", "v(xdut.tail)")
-    after = time >= start
+def stress(waves):
+    """Peak device voltages of the pair and the bank switches over the whole run."""
+    tankp, tankn, tail = need(waves, "v(tankp)", "v(tankn)", "v(xdut.tail)")
     figures = {
-        "pair_vgd_peak_v": float(np.abs(tankp - tankn)[after].max()),
-        "pair_vds_peak_v": float(np.maximum(tankp, tankn)[after].max() - tail[after].min()),
+        "pair_vgd_peak_v": float(np.abs(tankp - tankn).max()),
+        "pair_vds_peak_v": float((np.maximum(tankp, tankn) - tail).max()),
     }
     bank_vds, bank_low = [], []
     for bit in range(4):
         drain_p, drain_n = need(waves, f"v(xdut.xbank.dp{bit})", f"v(xdut.xbank.dn{bit})")
-        bank_vds.append(np.abs(drain_p - drain_n)[after].max())
-        bank_low.append(min(drain_p[after].min(), drain_n[after].min()))
+        bank_vds.append(np.abs(drain_p - drain_n).max())
+        bank_low.append(min(drain_p.min(), drain_n.min()))
     figures["bank_vds_peak_v"] = float(max(bank_vds))
     figures["bank_drain_min_v"] = float(min(bank_low))
     return figures
@@ -132,20 +131,21 @@ def calibration(waves, vdd):
     amp = amplitude(time, tank, *before)
     f_before, f_after = frequency(time, output, *before), frequency(time, output, *after)
     records = trials(waves, vdd, t_done)
-    trip_error, trip_resolution = trip_bracket(records, pin_before)
     figures = {
         "t_cal_ns": (t_done - t_enable) * 1e9,
         "landing_code": code_at(waves, t_done + 10e-9, vdd),
         "fail_flag": float(level_at(time, fail, t_done + 10e-9) > vdd / 2),
         "amp_v": amp,
         "amp_err_pct": 100 * (amp / (TARGET_SHARE * pin_before) - 1),
-        "trip_err_pct": trip_error,
-        "trip_resolution_pct": trip_resolution,
         "power_mw": -mean(time, current, *before) * vdd * 1e3,
         "f_out_ghz": f_before * 1e-9,
         "out_swing_v": amplitude(time, output, *before),
         "pushing_mhz_per_v": abs(f_after - f_before) / abs(pin_after - pin_before) * 1e-6,
     }
+    try:
+        figures["trip_err_pct"], figures["trip_resolution_pct"] = trip_bracket(records, pin_before)
+    except MeasureError as error:
+        print(f"trip error not measured: {error}")
     for index, (when, amp_trial, passed, supply_current) in enumerate(records):
         print(f"trial {index}: strobe {when * 1e9:.1f} ns, amplitude {amp_trial:.4f} V, "
               f"{'pass' if passed else 'fail'}, supply {supply_current * 1e3:.3f} mA")

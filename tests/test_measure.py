@@ -5,8 +5,7 @@ import numpy as np
 import pytest
 
 from krivco import post
-from krivco.measure import (MeasureError, amplitude, crossings, first_crossing, frequency, read_raw, settle_time,
-                            worst)
+from krivco.measure import (MeasureError, amplitude, crossings, first_crossing, frequency, read_raw, settle_time)
 
 STEP = 5e-12
 
@@ -49,15 +48,6 @@ def test_settle_time_of_an_exponential_envelope():
     value = envelope * np.sin(2 * math.pi * 2.5e9 * time)
     expected = tau * math.log(10)
     assert settle_time(time, value, start, 350e-9, 400e-9) == pytest.approx(expected, abs=1e-9)
-
-
-def test_worst_keeps_the_sign_in_either_order():
-    assert worst([-3.0, 2.0]) == -3.0
-    assert worst([2.0, -3.0]) == -3.0
-    assert worst([3.0, -2.0]) == 3.0
-    assert worst([-2.0, 3.0]) == 3.0
-    with pytest.raises(MeasureError):
-        worst([])
 
 
 # FILES
