@@ -18,6 +18,14 @@ Oscillator core
 - **Tank loss is lower than the plan assumed.** The first run landed near code 12 (6.2 mA) for 0.65 vdd at band 8,
   not 14 to 17, because the tank's parallel resistance is higher than the 130 ohm per side of the phase-noise
   budget. One LSB is then about 9% of amplitude rather than 7%, which eats into the amplitude margin.
+- **The top band needs less than the floor code.** Calibrated at band 0 with vtune high, every trial passed down to
+  the floor code 8, so the search landed on the floor and the cal measurement stopped because no failing trial
+  bracketed the trip. The amplitude there is still within 3% of target, because code 8 only just passes. The trip
+  error is now printed only where the trials bracket it, and the amplitude row is judged as before.
+- **Full code in the top band overstresses the pair.** Trial 0 at band 0 and fast_hot reached 3.57 V gate to drain
+  on the pair and -0.44 V on the off bank drains (cal bench at the top band edge), against the 2.5 V that the plan
+  accepted for 200 ns. At band 8 and slow_cold the startup bench shows 2.72 V. Nothing is changed yet; the case stays
+  on the pending list until trial 0 starts from a lower code or the swing is clamped.
 - **Amplitude at a frozen code moves strongly with band.** At code 12 the amplitude ran from 0.93 V (band 15, low
   vtune) to 1.69 V (band 0, high vtune) at typical. A band change must be followed by a new calibration.
 
@@ -33,6 +41,10 @@ Amplitude detection
 - **Slow droop.** A 0.41 pF hold at 3.8 uA drooped 7.5 mV/ns. A 102 fF hold with a 102 fF filter gives 14 to 17 mV/ns.
 - **Hold ripple.** 3 to 4 mV of ripple made the trip depend on where the strobe fell in the cycle. An 11 kohm and
   102 fF filter before the comparator brings it to 0.2 mV.
+- **Detector mismatch over its budget.** A 60-seed scratch run at typical gave 1.1% of the trip at one sigma for the
+  followers, sinks and divider, so 3.3% at three sigma against the 2% budget for detector and comparator together.
+  The follower area is capped by the 0.03 pF tank-load limit and by tracking over the cap corners. The ten
+  amplitude_mismatch samples stay within -3.7% and +5.2%, so the row holds, but the budget is not met.
 - **Comparator offset.** The kit's pfet mismatch is 5.9 mV um, not the 5 mV um first assumed, and the cross-coupled
   PMOS add their own mismatch at about 0.16 of its value. The input pair is 420/0.5 a side and the cross-coupled PMOS
   20 um, which gave 1.13 mV sigma in 40 fixed-seed samples at typical (scratch runs).

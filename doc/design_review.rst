@@ -44,7 +44,8 @@ Plan review
      - serious
      - Detector fed through a capacitive attenuator; bank off bias at 0.6 vdd; the startup and cal benches print the
        peak device voltages; continuous operation at code 31 is not allowed.
-     - peak voltages printed by startup and cal at every corner they run
+     - peak voltages printed by startup and cal at every corner they run; the band 0 cal run at fast_hot holds
+       trial 0 in the top band, the crossing case of this finding
    * - 5
      - A kick at enable decays in the passive tank before the tail is on, so start-up is seeded by the solver.
      - minor
@@ -79,7 +80,7 @@ Second reading of the plan
      - serious
      - A band change must be followed by a new calibration (en low, then high); the port table says so. The tune bench
        calibrates again at both ends of the range.
-     - project row amplitude_band_edges (tune.amp_edge_err_pct) at every corner
+     - project row amplitude_band_edges (the cal bench at band 0 and band 15) at every corner
    * - S2
      - Each follower reads one tank node, so a common-mode second harmonic adds to the detected peak but not to the
        differential amplitude.

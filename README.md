@@ -122,5 +122,5 @@ Single-threaded ngspice runs, timed in the CI run above with eight runs side by 
 | comparator | 155 ns | 6 s |
 | fsm | 1.2 us | 15 s |
 
-A whole `make check` (19 cal runs, 3 tune runs, the startup run, the planted fault and the tests) took 31 minutes of
-wall time on eight cores, a little over the 30 minutes aimed at. The cal runs are most of it.
+A whole `make check` (19 cal runs, 3 tune runs, the startup run, the planted fault and the tests) took 27.6 minutes
+of wall time on eight cores in the last CI run, and 31 minutes in the run before it. The cal runs are most of it.
