@@ -3,7 +3,7 @@ krivco calibration with the FSM
 .param band={edge == 1 ? 0 : edge == 2 ? 15 : 8}
 .param supply_step={vdd+0.05 > 1.98 ? -0.05 : 0.05}
 .include krivco_bench.inc
-.include fsm_io.inc
+.include calibration.inc
 
 * BAND 8 AT MID VTUNE, OR AN END OF THE RANGE
 * edge 1 is the top of the range (band 0, vtune high), edge 2 the bottom (band 15, vtune low)
@@ -12,17 +12,6 @@ vband0 band_source0 0 {vdd*(band%2)}
 vband1 band_source1 0 {vdd*(floor(band/2)%2)}
 vband2 band_source2 0 {vdd*(floor(band/4)%2)}
 vband3 band_source3 0 {vdd*(floor(band/8)%2)}
-
-* FSM: 40 MHz CLOCK, ENABLE AT 20 NS
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
-ven_source en_source 0 pulse(0 {vdd} 20n 100p 100p 10u 20u)
-vfloor0 floor0 0 {vdd*(floor_code%2)}
-vfloor1 floor1 0 {vdd*(floor(floor_code/2)%2)}
-vfloor2 floor2 0 {vdd*(floor(floor_code/4)%2)}
-vfloor3 floor3 0 {vdd*(floor(floor_code/8)%2)}
-vfloor4 floor4 0 {vdd*(floor(floor_code/16)%2)}
-xfsm vdd_logic 0 clock_source en_source floor0 floor1 floor2 floor3 floor4 cmp
-+ code0 code1 code2 code3 code4 cmp_clk done fail en krivco_fsm_io
 
 .control
 save v(en_source) v(done) v(fail) v(cmp_clk) v(cmp) v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(supply) i(vsupply)
