@@ -1,5 +1,5 @@
 krivco calibration with the FSM
-.param vvar_v=1.4 t_kick=80n t_step=900n edge=0 floor_code=8
+.param vvar_v=1.4 t_kick=80n t_step=750n edge=0 floor_code=8
 .param band={edge == 1 ? 0 : edge == 2 ? 15 : 8}
 .param supply_step={vdd+0.05 > 1.98 ? -0.05 : 0.05}
 .include krivco_bench.inc
@@ -14,12 +14,14 @@ vband2 band_source2 0 {vdd*(floor(band/4)%2)}
 vband3 band_source3 0 {vdd*(floor(band/8)%2)}
 
 .control
-save v(en_source) v(done) v(fail) v(cmp_clk) v(cmp) v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(supply) i(vsupply)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.tail) v(xdut.xbank.dp0) v(xdut.xbank.dn0)
-+ v(xdut.xbank.dp1) v(xdut.xbank.dn1) v(xdut.xbank.dp2) v(xdut.xbank.dn2) v(xdut.xbank.dp3) v(xdut.xbank.dn3)
-tran 5p 1.15u 0 5p
+save v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v(en) v(xdut.tail)
++ v(xdut.xbank.dp0) v(xdut.xbank.dn0) v(xdut.xbank.dp1) v(xdut.xbank.dn1) v(xdut.xbank.dp2) v(xdut.xbank.dn2)
++ v(xdut.xbank.dp3) v(xdut.xbank.dn3) v(band0) v(band1) v(band2) v(band3) v(xdut.xvaractor.gp) v(xdut.xvaractor.gn)
++ v(xdut.xbuffer.gp) v(xdut.xbuffer.gn) v(xdut.xbuffer.common) v(xdut.xdetector.gatep) v(xdut.xdetector.gaten)
++ v(xdut.xdetector.holdp)
++ v(en_source) v(done) v(fail) v(cmp_clk) v(cmp) v(supply) i(vsupply) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(xdut.peak) v(xdut.ref) v(xdut.xdetector.holdref)
+tran 10p 0.96u 0 10p
 linearize
-write cal.raw v(en_source) v(done) v(fail) v(cmp_clk) v(cmp) v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(supply) i(vsupply)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.tail) v(xdut.xbank.dp0) v(xdut.xbank.dn0)
-+ v(xdut.xbank.dp1) v(xdut.xbank.dn1) v(xdut.xbank.dp2) v(xdut.xbank.dn2) v(xdut.xbank.dp3) v(xdut.xbank.dn3)
+write cal.raw
 .endc

@@ -23,6 +23,7 @@ xband2 band_source2 0 0 vdd_logic vdd_logic band2 sky130_fd_sc_hd__buf_2
 xband3 band_source3 0 0 vdd_logic vdd_logic band3 sky130_fd_sc_hd__buf_2
 
 * OSCILLATOR
+.include analog_blocks.inc
 .include ../analog/krivco_analog.spice
 xcoil tankp tankn vdd_ip krivco_inductor
 xdut vdd_ip 0 iref en code0 code1 code2 code3 code4 band0 band1 band2 band3 vtune vvar

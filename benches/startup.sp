@@ -16,13 +16,16 @@ xcode1 code_source 0 0 vdd_logic vdd_logic code1 sky130_fd_sc_hd__buf_2
 xcode2 code_source 0 0 vdd_logic vdd_logic code2 sky130_fd_sc_hd__buf_2
 xcode3 code_source 0 0 vdd_logic vdd_logic code3 sky130_fd_sc_hd__buf_2
 xcode4 code_source 0 0 vdd_logic vdd_logic code4 sky130_fd_sc_hd__buf_2
-vstrobe cmp_clk 0 0
+vstrobe strobe_source 0 0
+xstrobe strobe_source 0 0 vdd_logic vdd_logic cmp_clk sky130_fd_sc_hd__buf_2
 
 .control
-save v(en) v(tankp) v(tankn) v(xdut.tail) v(xdut.xbank.dp0) v(xdut.xbank.dn0) v(xdut.xbank.dp1) v(xdut.xbank.dn1)
-+ v(xdut.xbank.dp2) v(xdut.xbank.dn2) v(xdut.xbank.dp3) v(xdut.xbank.dn3) v(band0) v(band1) v(band2) v(band3)
+save v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v(en) v(xdut.tail)
++ v(xdut.xbank.dp0) v(xdut.xbank.dn0) v(xdut.xbank.dp1) v(xdut.xbank.dn1) v(xdut.xbank.dp2) v(xdut.xbank.dn2)
++ v(xdut.xbank.dp3) v(xdut.xbank.dn3) v(band0) v(band1) v(band2) v(band3) v(xdut.xvaractor.gp) v(xdut.xvaractor.gn)
++ v(xdut.xbuffer.gp) v(xdut.xbuffer.gn) v(xdut.xbuffer.common) v(xdut.xdetector.gatep) v(xdut.xdetector.gaten)
++ v(xdut.xdetector.holdp)
 tran 5p 400n 0 5p
 linearize
-write startup.raw v(en) v(tankp) v(tankn) v(xdut.tail) v(xdut.xbank.dp0) v(xdut.xbank.dn0) v(xdut.xbank.dp1)
-+ v(xdut.xbank.dn1) v(xdut.xbank.dp2) v(xdut.xbank.dn2) v(xdut.xbank.dp3) v(xdut.xbank.dn3) v(band0) v(band1) v(band2) v(band3)
+write startup.raw
 .endc

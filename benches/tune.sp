@@ -6,13 +6,13 @@ krivco tuning range and band overlap
 .include tune_bands.inc
 
 * TUNING VOLTAGE
-* Low end through calibration and the first sweep, then 120 ns to settle at the high end
-vtune_source tune_source 0 pwl(0 {tune_low} 1280n {tune_low} 1281n {tune_high})
+* Low end through calibration and the first sweep, then 160 ns to settle at the high end
+vtune_source tune_source 0 pwl(0 {tune_low} 1180n {tune_low} 1181n {tune_high})
 
 .control
 save v(en_source) v(done) v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v(band0) v(band1) v(band2) v(band3)
 + v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 5p 1.9u 0 5p
+tran 10p 1.82u 0 10p
 linearize
 write tune.raw v(en_source) v(done) v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v(band0) v(band1) v(band2)
 + v(band3) v(code0) v(code1) v(code2) v(code3) v(code4)

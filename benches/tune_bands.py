@@ -5,7 +5,7 @@ from pathlib import Path
 BAND_TIME = 30e-9  # one band, settling and measurement
 EDGE = 100e-12
 CAL_BAND = 8
-SWEEPS = (800e-9, 1400e-9)  # first band of each sweep, vtune low then high
+SWEEPS = (700e-9, 1340e-9)  # first band of each sweep, vtune low then high
 
 
 def schedule():

@@ -6,10 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from krivco.measure import (MeasureError, amplitude, crossings, first_crossing, frequency, level_at, mean, read_raw,
-                            settle_time)
+from krivco.measure import (MeasureError, amplitude, crossings, cycle_amplitudes, first_crossing, frequency, level_at,
+                            mean, read_raw, settle_time, window)
 
 TARGET_SHARE = 0.65  # calibrated differential peak, of the supply
+ENABLE_WINDOW = 30e-9  # enable surge, counted from the analog en
+TRIAL_TIME = 100e-9
 TRIP_SHARE = 0.627  # designed comparator trip, of the supply
 OSCILLATING_V = 0.1  # least differential amplitude that counts as oscillation
 
@@ -35,20 +37,44 @@ def need(waves, *names):
     return [waves[name] for name in names]
 
 
-def stress(waves):
-    """Peak device voltages of the pair and the bank switches over the whole run."""
-    tankp, tankn, tail = need(waves, "v(tankp)", "v(tankn)", "v(xdut.tail)")
-    figures = {
-        "pair_vgd_peak_v": float(np.abs(tankp - tankn).max()),
-        "pair_vds_peak_v": float((np.maximum(tankp, tankn) - tail).max()),
-    }
-    bank_vds, bank_low = [], []
+def device_voltages(waves):
+    """Voltage across each thin-oxide device on the tank or its coupled nodes, sample by sample."""
+    tankp, tankn, tail, tune, vdd = need(waves, "v(tankp)", "v(tankn)", "v(xdut.tail)", "v(vtune)", "v(vdd_ip)")
+    varactor_p, varactor_n = need(waves, "v(xdut.xvaractor.gp)", "v(xdut.xvaractor.gn)")
+    buffer_p, buffer_n, common, outp, outn = need(waves, "v(xdut.xbuffer.gp)", "v(xdut.xbuffer.gn)",
+                                                  "v(xdut.xbuffer.common)", "v(outp)", "v(outn)")
+    detector_p, detector_n, hold = need(waves, "v(xdut.xdetector.gatep)", "v(xdut.xdetector.gaten)",
+                                        "v(xdut.xdetector.holdp)")
+    bank_gate, bank_low = [], []
     for bit in range(4):
-        drain_p, drain_n = need(waves, f"v(xdut.xbank.dp{bit})", f"v(xdut.xbank.dn{bit})")
-        bank_vds.append(np.abs(drain_p - drain_n).max())
-        bank_low.append(min(drain_p.min(), drain_n.min()))
-    figures["bank_vds_peak_v"] = float(max(bank_vds))
-    figures["bank_drain_min_v"] = float(min(bank_low))
+        drain_p, drain_n, band = need(waves, f"v(xdut.xbank.dp{bit})", f"v(xdut.xbank.dn{bit})", f"v(band{bit})")
+        bank_gate.append(np.maximum(np.abs(drain_p - band), np.abs(drain_n - band)))
+        bank_low.append(np.minimum(drain_p, drain_n))
+    across = {
+        "pair_vgd": np.abs(tankp - tankn),
+        "pair_vds": np.maximum(tankp, tankn) - tail,
+        "varactor_vgc": np.maximum(np.abs(varactor_p - tune), np.abs(varactor_n - tune)),
+        "bank_vdg": np.max(bank_gate, axis=0),
+        "buffer_vgd": np.maximum(np.abs(buffer_p - outn), np.abs(buffer_n - outp)),
+        "buffer_vgs": np.maximum(np.abs(buffer_p - common), np.abs(buffer_n - common)),
+        "detector_vgd": np.maximum(np.abs(vdd - detector_p), np.abs(vdd - detector_n)),
+        "detector_vgs": np.maximum(np.abs(detector_p - hold), np.abs(detector_n - hold)),
+    }
+    return across, np.min(bank_low, axis=0)
+
+
+def stress(waves, windows):
+    """Peak of each device voltage, and the lowest bank drain, in each named (start, stop) window."""
+    time = need(waves, "time")[0]
+    across, bank_low = device_voltages(waves)
+    figures = {}
+    for label, (start, stop) in windows.items():
+        inside = window(time, start, stop)
+        peaks = {device: float(value[inside].max()) for device, value in across.items()}
+        for device, peak in peaks.items():
+            figures[f"{device}_{label}_v"] = peak
+        figures[f"bank_drain_min_{label}_v"] = float(bank_low[inside].min())
+        figures[f"stress_{label}_v"] = max(peaks.values())
     return figures
 
 
@@ -67,8 +93,12 @@ def startup(waves, vdd):
         t90 = stop - t_enable
     else:
         t90 = settle_time(time, differential, t_enable, stop - 50e-9, stop)
-    figures = {"t90_ns": t90 * 1e9, "amp_full_code_v": final}
-    figures.update(stress(waves))
+    centres, amplitudes = cycle_amplitudes(time, differential)
+    largest = amplitudes[centres >= t_enable].max(initial=0.0)
+    figures = {"t90_ns": t90 * 1e9, "amp_full_code_v": final,
+               "overshoot_pct": 100 * (largest / final - 1) if final >= OSCILLATING_V else 0.0}
+    figures.update(stress(waves, {"enable": (t_enable, t_enable + ENABLE_WINDOW),
+                                  "trial0": (t_enable + ENABLE_WINDOW, stop)}))
     return figures
 
 
@@ -146,10 +176,15 @@ def calibration(waves, vdd):
         figures["trip_err_pct"], figures["trip_resolution_pct"] = trip_bracket(records, pin_before)
     except MeasureError as error:
         print(f"trip error not measured: {error}")
+    peak, ref = need(waves, "v(xdut.peak)", "v(xdut.ref)")
     for index, (when, amp_trial, passed, supply_current) in enumerate(records):
-        print(f"trial {index}: strobe {when * 1e9:.1f} ns, amplitude {amp_trial:.4f} V, "
+        margin = level_at(time, peak - ref, when)
+        print(f"trial {index}: strobe {when * 1e9:.1f} ns, amplitude {amp_trial:.4f} V, peak - ref {margin * 1e3:+.2f} mV, "
               f"{'pass' if passed else 'fail'}, supply {supply_current * 1e3:.3f} mA")
-    figures.update(stress(waves))
+    t_run = first_crossing(time, need(waves, "v(en)")[0], vdd / 2, after=t_enable)
+    figures.update(stress(waves, {"enable": (t_run, t_run + ENABLE_WINDOW),
+                                  "trial0": (t_run + ENABLE_WINDOW, t_run + TRIAL_TIME - 5e-9),
+                                  "done": before}))
     return figures
 
 

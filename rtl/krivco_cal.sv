@@ -14,9 +14,8 @@ module krivco_cal (
   output logic       run
 );
 
-  localparam logic [4:0] FULL_CODE     = 5'd31;
-  localparam logic [2:0] FIRST_CYCLES  = 3'd7;  // trial 0 is eight cycles
-  localparam logic [2:0] SEARCH_CYCLES = 3'd3;  // a search trial is four
+  localparam logic [4:0] FULL_CODE    = 5'd31;
+  localparam logic [2:0] TRIAL_CYCLES = 3'd3;   // every trial is four cycles
 
   logic       en_meta;
   logic       searching;
@@ -51,12 +50,12 @@ module krivco_cal (
   end
 
   // TRIALS
-  // Trial 0 is loaded while en is low and counts from the edge that sets run.
-  // Starting it one edge later would push done past 775 ns after en.
+  // Trial 0 is loaded while en is low and counts from the edge that sets run,
+  // so full code lasts exactly one trial.
   always_ff @(posedge clk or negedge en)
     if (!en) begin
       searching <= 1'b0;
-      count     <= FIRST_CYCLES;
+      count     <= TRIAL_CYCLES;
       low       <= 5'd0;
       high      <= FULL_CODE;
       code      <= FULL_CODE;
@@ -69,7 +68,7 @@ module krivco_cal (
         cmp_clk <= (count == 3'd1);
       end else begin
         cmp_clk <= 1'b0;
-        count   <= SEARCH_CYCLES;
+        count   <= TRIAL_CYCLES;
         if (!searching && !cmp) begin
           done <= 1'b1;
           fail <= 1'b1;

@@ -124,21 +124,62 @@ def test_trip_bracket_needs_both_outcomes():
         post.trip_bracket([(0, 1.0, True, 0), (1, 0.9, True, 0)], 1.8)
 
 
-def test_stress_picks_the_worst_node_in_either_order():
+def quiet_devices(waves, vdd):
+    """Every device node that the stress figures read, at a level that stresses nothing."""
+    flat = np.full_like(waves["time"], vdd / 2)
+    quiet = {name: flat for name in ("v(vtune)", "v(xdut.xvaractor.gp)", "v(xdut.xvaractor.gn)", "v(xdut.xbuffer.gp)",
+                                     "v(xdut.xbuffer.gn)", "v(xdut.xbuffer.common)", "v(outp)", "v(outn)",
+                                     "v(xdut.xdetector.gatep)", "v(xdut.xdetector.gaten)", "v(xdut.xdetector.holdp)",
+                                     "v(xdut.peak)", "v(xdut.ref)")}
+    quiet["v(vdd_ip)"] = np.full_like(waves["time"], vdd)
+    quiet["v(en)"] = waves.get("v(en)", waves.get("v(en_source)"))
+    for bit in range(4):
+        quiet[f"v(band{bit})"] = np.zeros_like(waves["time"])
+        quiet[f"v(xdut.xbank.dp{bit})"] = flat
+        quiet[f"v(xdut.xbank.dn{bit})"] = flat
+    return {**quiet, **waves}
+
+
+def stress_record():
     time = np.arange(0, 4) * 1e-9
     waves = {"time": time, "v(tankp)": np.array([1.8, 3.0, 1.8, 0.6]), "v(tankn)": np.array([1.8, 0.6, 1.8, 3.0]),
              "v(xdut.tail)": np.array([0.9, 0.7, 0.9, 0.7])}
-    for bit in range(4):
-        waves[f"v(xdut.xbank.dp{bit})"] = np.array([1.0, 1.5, 1.0, 0.5])
-        waves[f"v(xdut.xbank.dn{bit})"] = np.array([1.0, 0.5, 1.0, 1.5])
+    waves = quiet_devices(waves, 1.8)
     waves["v(xdut.xbank.dn2)"] = np.array([1.0, 0.5, 1.0, -0.8])
-    figures = post.stress(waves)
-    assert figures["pair_vgd_peak_v"] == pytest.approx(2.4)
-    assert figures["pair_vds_peak_v"] == pytest.approx(2.3)
-    assert figures["bank_drain_min_v"] == pytest.approx(-0.8)
-    assert figures["bank_vds_peak_v"] == pytest.approx(1.3)
-    swapped = dict(waves, **{"v(tankp)": waves["v(tankn)"], "v(tankn)": waves["v(tankp)"]})
-    assert post.stress(swapped)["pair_vgd_peak_v"] == pytest.approx(2.4)
+    waves["v(xdut.xvaractor.gn)"] = np.array([1.4, 1.4, 1.4, 2.6])
+    return waves
+
+
+def test_stress_picks_the_worst_node_in_either_order():
+    figures = post.stress(stress_record(), {"all": (0, 4e-9)})
+    assert figures["pair_vgd_all_v"] == pytest.approx(2.4)
+    assert figures["pair_vds_all_v"] == pytest.approx(2.3)
+    assert figures["bank_drain_min_all_v"] == pytest.approx(-0.8)
+    assert figures["bank_vdg_all_v"] == pytest.approx(1.0)
+    assert figures["varactor_vgc_all_v"] == pytest.approx(1.7)
+    assert figures["stress_all_v"] == pytest.approx(2.4)
+    waves = stress_record()
+    swapped = dict(waves, **{"v(tankp)": waves["v(tankn)"], "v(tankn)": waves["v(tankp)"],
+                             "v(xdut.xvaractor.gp)": waves["v(xdut.xvaractor.gn)"],
+                             "v(xdut.xvaractor.gn)": waves["v(xdut.xvaractor.gp)"]})
+    figures = post.stress(swapped, {"all": (0, 4e-9)})
+    assert figures["pair_vgd_all_v"] == pytest.approx(2.4)
+    assert figures["varactor_vgc_all_v"] == pytest.approx(1.7)
+
+
+def test_stress_keeps_its_windows_apart():
+    figures = post.stress(stress_record(), {"early": (0, 2.5e-9), "late": (1.5e-9, 4e-9)})
+    assert figures["varactor_vgc_early_v"] == pytest.approx(0.5)
+    assert figures["varactor_vgc_late_v"] == pytest.approx(1.7)
+    assert figures["bank_drain_min_early_v"] == pytest.approx(0.5)
+    assert figures["bank_drain_min_late_v"] == pytest.approx(-0.8)
+
+
+def test_stress_needs_every_device():
+    waves = stress_record()
+    del waves["v(xdut.xbuffer.common)"]
+    with pytest.raises(MeasureError):
+        post.stress(waves, {"all": (0, 4e-9)})
 
 
 def synthetic_calibration(step_time, vdd=1.8, push_hz_per_v=40e6):
@@ -182,7 +223,7 @@ def synthetic_calibration(step_time, vdd=1.8, push_hz_per_v=40e6):
     for bit in range(4):
         waves[f"v(xdut.xbank.dp{bit})"] = np.full_like(time, 1.0)
         waves[f"v(xdut.xbank.dn{bit})"] = np.full_like(time, 1.0)
-    return waves
+    return quiet_devices(waves, vdd)
 
 
 def test_calibration_figures_of_a_known_record():
@@ -225,7 +266,7 @@ def start_up_record(growth_start, tau, final_v, vdd=1.62):
     for bit in range(4):
         waves[f"v(xdut.xbank.dp{bit})"] = np.full_like(time, 1.0)
         waves[f"v(xdut.xbank.dn{bit})"] = np.full_like(time, 1.0)
-    return waves
+    return quiet_devices(waves, vdd)
 
 
 def test_start_up_time_is_counted_from_enable():
