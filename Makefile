@@ -1,9 +1,11 @@
 CONFIG := signoff/krivco.toml
 VVP := build/rtl/krivco_cal.vvp
+GDS := build/gds/krivco_pair.gds build/gds/krivco_tail_dac.gds build/gds/krivco_bank.gds
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl cal startup tune comparator check test
+.PHONY: all rtl layout pictures cal startup tune comparator crossings check test
 
-all: rtl
+all: rtl layout
 
 rtl: $(VVP)
 
@@ -11,19 +13,31 @@ $(VVP): rtl/krivco_cal.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-cal: rtl
-	signoff sim $(CONFIG) cal --corner typical
+layout: $(GDS)
 
-startup: rtl
+$(GDS) &: layout/*.py
+	python3 layout/krivco_core.py
+
+pictures: layout
+	$(PYTHON_EXE) layout/plot.py
+
+cal: rtl layout
+	signoff sim $(CONFIG) cal --corner typical --samples 0 --at edge=0
+
+startup: rtl layout
 	signoff sim $(CONFIG) startup --corner slow_cold
 
-tune: rtl
+tune: rtl layout
 	signoff sim $(CONFIG) tune --corner typical
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner typical
 
-check: rtl
+# Outside CI: each block's shortest bench at the crossings of the specification's ranges
+crossings: rtl layout
+	signoff run crossings/krivco_crossings.toml --only spec -v
+
+check: rtl layout
 	signoff lock
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

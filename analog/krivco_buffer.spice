@@ -14,7 +14,7 @@ XRLP vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.38
 XRLN vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=1.38
 
 * TAIL
-* 50 reference fingers for 2.5 mA; the en switch drops about 20 mV
+* 50 reference fingers for 2.5 mA; the en switch drops about 35 mV
 XMS common en tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
 .ends krivco_buffer

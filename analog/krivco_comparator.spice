@@ -1,24 +1,3 @@
-* krivco_comparator: PMOS-input StrongARM into a NOR SR latch
-*
-* cmp_clk low  = reset: ckb is high, the pmos tail is off and four nfet switches
-*                hold the latch outputs (op, on) and the pair's drains (dp, dn) at vss.
-*                Both outputs low is the NOR latch's hold input, so cmp keeps the last decision.
-* cmp_clk high = evaluate: ckb falls and turns the tail on. dp and dn charge from vss at rates set
-*                by the pair; the faster side turns on its cross-coupled pfet first and the
-*                latch regenerates. op ends at vdd when v(inp) > v(inn) (the inn device carries
-*                more current and charges dp), on when v(inp) < v(inn); no static path remains.
-* cmp = 1 means v(inp) > v(inn) at the rising edge of cmp_clk; it holds through the falling edge
-* and the whole reset that follows.
-*
-* Sizes (W, L in um; W is the total over nf fingers; ad/as/pd/ps are estimated junctions with
-* 0.29 um end diffusion and shared inner diffusions). Measured on the schematic with 2 kohm and
-* 0.5 pF on each input, 2 mV, cmp_clk at vdd/2 to cmp at vdd/2: 0.84 ns at tt/1.8 V/27 C with a
-* 0.945 V common mode, 1.48 ns at ss/1.62 V/-20 C/0.64 V, 0.47 ns at ff/1.98 V/100 C/1.25 V.
-* Needs vdd - common mode >= about 0.95 V at ss/-20 C (a 0.67 V common mode gives 1.74 ns, 0.70 V about 2.1 ns).
-* Offset 1.13 mV sigma (3.4 mV at 3 sigma) at typical in 40 fixed-seed mismatch samples.
-* The pair's gates kick each hold node's common mode up by 75 to 137 mV when the tail turns on
-* (2 kohm / 0.5 pF source), which decays with the source; the differential kick after a
-* decision is under 10 mV. Idle current: leakage only (nA at tt, about 2 uA at ff/100 C).
 .subckt krivco_comparator vdd vss cmp_clk inp inn cmp
 
 * clock inverter: drives the 120 um tail gate and the four reset gates; sized so that ckb

@@ -5,7 +5,8 @@ XCCP tankp gp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 XCCN tankn gn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
 * GATE BIAS
-* 20 kohm: settles a vtune step within 50 ns and loads the tank by less than 1% of its loss
+* 20 kohm loads the tank by less than 1% of its loss; with the gate it is a 33 to 42 ns time constant,
+* so a vtune step takes 150 to 190 ns to settle within 1%
 XRGP vvar gp vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XRGN vvar gn vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 

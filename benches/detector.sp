@@ -1,4 +1,4 @@
-krivco peak detector and divider: trip, full-code gate swing, droop and 2f common mode
+krivco peak detector and divider into the comparator: trip, full-code gate swing, droop and 2f common mode
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -12,11 +12,17 @@ XD2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 * amp is the differential peak over vdd, cm the 5 GHz common-mode peak in volts, in phase with
 * both crests. Code 31 is driven at 1.3/1.8 of vdd a side, above the 1.1 V (slow_cold) and
 * 1.33 V (fast_hot) that the tank reaches there. The trip sweep then climbs in 2% steps from
-* 0.92 to 1.08 of 0.627, and the last two segments add 30 mV and 60 mV of common mode at 0.627.
-vamp amp 0 pwl(0 0 5n 1.444 100n 1.444 101n 0.57684 200n 0.57684
-+ 201n 0.58938 260n 0.58938 261n 0.60192 320n 0.60192 321n 0.61446 380n 0.61446
-+ 381n 0.627 440n 0.627 441n 0.63954 500n 0.63954 501n 0.65208 560n 0.65208
-+ 561n 0.66462 620n 0.66462 621n 0.67716 680n 0.67716 681n 0.627 800n 0.627)
+* 0.92 to 1.08 of the 0.612 trip, and the last two segments add 30 mV and 60 mV of common mode at the trip.
+vamp amp 0 pwl(0 0 5n 1.444 100n 1.444 101n 0.56304 200n 0.56304
++ 201n 0.57528 260n 0.57528
++ 261n 0.58752 320n 0.58752
++ 321n 0.59976 380n 0.59976
++ 381n 0.612 440n 0.612
++ 441n 0.62424 500n 0.62424
++ 501n 0.63648 560n 0.63648
++ 561n 0.64872 620n 0.64872
++ 621n 0.66096 680n 0.66096
++ 681n 0.612 800n 0.612)
 vcm cm 0 pwl(0 0 680n 0 681n 0.03 740n 0.03 741n 0.06 800n 0.06)
 btp tpsrc 0 v = {vdd} + 0.5*{vdd}*v(amp)*cos(1.5707963268e10*time) + v(cm)*cos(3.1415926536e10*time)
 btn tnsrc 0 v = {vdd} - 0.5*{vdd}*v(amp)*cos(1.5707963268e10*time) + v(cm)*cos(3.1415926536e10*time)
@@ -26,8 +32,13 @@ rtn tnsrc tankn 10
 * DUT
 xdiv vdd 0 v50 v60 v70 vtrip krivco_divider
 xdet vdd 0 en nbias v50 vtrip tankp tankn peak ref krivco_peak_detector
-cinp peak 0 20f
-cinn ref 0 20f
+
+* COMPARATOR LOAD
+* Strobed 15 ns before the end of each step, as the FSM strobes a trial
+vstrobe strobe_source 0 pulse(0 {vdd} 185n 100p 100p 10n 60n)
+xstrobe strobe_source 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+xcmp vdd 0 cmp_clk peak ref cmp krivco_comparator
+ccmp cmp 0 5f
 
 * PROBES
 bdiff diff 0 v = v(peak) - v(ref)
@@ -35,7 +46,7 @@ bquad quad 0 v = (v(tpsrc) - v(tankp))/10*sin(1.5707963268e10*time)
 
 .control
 set num_threads=1
-save v(vdd) v(peak) v(diff) v(quad) v(xdet.gatep) v(xdet.gaten) i(vdd)
+save v(vdd) v(peak) v(diff) v(quad) v(xdet.gatep) v(xdet.gaten) i(vdd) v(cmp)
 tran 10p 800n 0 10p
 meas tran supply avg v(vdd) from=0 to=10n
 
@@ -47,16 +58,25 @@ meas tran gnmin min v(xdet.gaten) from=50n to=100n
 let gate_max_v = max(gpmax, gnmax)
 let gate_min_v = min(gpmin, gnmin)
 
-* peak minus ref at the end of each step
-meas tran d0 avg v(diff) from=180n to=200n
-meas tran d1 avg v(diff) from=240n to=260n
-meas tran d2 avg v(diff) from=300n to=320n
-meas tran d3 avg v(diff) from=360n to=380n
-meas tran d4 avg v(diff) from=420n to=440n
-meas tran d5 avg v(diff) from=480n to=500n
-meas tran d6 avg v(diff) from=540n to=560n
-meas tran d7 avg v(diff) from=600n to=620n
-meas tran d8 avg v(diff) from=660n to=680n
+* peak minus ref as each strobe rises, and the decision after it
+meas tran d0 find v(diff) at=184.8n
+meas tran c0 find v(cmp) at=205n
+meas tran d1 find v(diff) at=244.8n
+meas tran c1 find v(cmp) at=265n
+meas tran d2 find v(diff) at=304.8n
+meas tran c2 find v(cmp) at=325n
+meas tran d3 find v(diff) at=364.8n
+meas tran c3 find v(cmp) at=385n
+meas tran d4 find v(diff) at=424.8n
+meas tran c4 find v(cmp) at=445n
+meas tran d5 find v(diff) at=484.8n
+meas tran c5 find v(cmp) at=505n
+meas tran d6 find v(diff) at=544.8n
+meas tran c6 find v(cmp) at=565n
+meas tran d7 find v(diff) at=604.8n
+meas tran c7 find v(cmp) at=625n
+meas tran d8 find v(diff) at=664.8n
+meas tran c8 find v(cmp) at=685n
 let steps = vector(9)
 let steps[0] = d0
 let steps[1] = d1
@@ -67,7 +87,25 @@ let steps[5] = d5
 let steps[6] = d6
 let steps[7] = d7
 let steps[8] = d8
-let ratios = 0.627*(0.92 + 0.02*vector(9))
+let ratios = 0.612*(0.92 + 0.02*vector(9))
+let decisions = vector(9)
+let decisions[0] = c0
+let decisions[1] = c1
+let decisions[2] = c2
+let decisions[3] = c3
+let decisions[4] = c4
+let decisions[5] = c5
+let decisions[6] = c6
+let decisions[7] = c7
+let decisions[8] = c8
+let wrong_decisions = 0
+let k = 0
+while k < 9
+  if (steps[k] > 0) ne (decisions[k] > supply/2)
+    let wrong_decisions = wrong_decisions + 1
+  end
+  let k = k + 1
+end
 
 * trip by interpolation between the two steps around the sign change
 let found = 0
@@ -82,18 +120,18 @@ while k < 8
 end
 
 if found
-  let trip_err_pct = 100*(trip_ratio/0.627 - 1)
-  let mv_per_pct = 1000*slope*0.00627
+  let trip_err_pct = 100*(trip_ratio/0.612 - 1)
+  let mv_per_pct = 1000*slope*0.00612
 
 * 2f common mode, as a shift of the trip from the local slope
-  meas tran dcm30 avg v(diff) from=720n to=740n
-  meas tran dcm60 avg v(diff) from=780n to=800n
+  meas tran dcm30 find v(diff) at=724.8n
+  meas tran dcm60 find v(diff) at=784.8n
   let trip_cm30_pct = -100*(dcm30 - d4)/slope/trip_ratio
   let trip_cm60_pct = -100*(dcm60 - d4)/slope/trip_ratio
 
 * droop after code 31, and settling to 1% of the trip
   meas tran phigh avg v(peak) from=90n to=100n
-  meas tran plow avg v(peak) from=180n to=200n
+  meas tran plow avg v(peak) from=170n to=184n
   let fall = phigh - plow
   let level80 = plow + 0.8*fall
   let level20 = plow + 0.2*fall
@@ -105,11 +143,11 @@ if found
   let settle_ns = (tset - 100n)*1e9
 
 * ripple, tank load and supply current at the trip amplitude
-  meas tran pmax max v(peak) from=420n to=440n
-  meas tran pmin min v(peak) from=420n to=440n
+  meas tran pmax max v(peak) from=412n to=424n
+  meas tran pmin min v(peak) from=412n to=424n
   let ripple_mv = 1000*(pmax - pmin)
   meas tran quadavg avg v(quad) from=420n to=440n
-  let tank_load_ff = -2e15*quadavg/(0.5*0.627*supply*1.5707963268e10)
+  let tank_load_ff = -2e15*quadavg/(0.5*0.612*supply*1.5707963268e10)
   meas tran iddavg avg i(vdd) from=420n to=440n
   let idd_ua = -1e6*iddavg
 
@@ -120,7 +158,8 @@ if found
 else
   echo "error: peak - ref does not change sign over the sweep"
 end
-print gate_min_v gate_max_v
+let gate_headroom_v = supply - gate_max_v
+print gate_min_v gate_max_v gate_headroom_v wrong_decisions
 .endc
 
 .end

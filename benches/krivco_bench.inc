@@ -17,10 +17,15 @@ vvar_source var_source 0 {vvar_v}
 rvar var_source vvar 1k
 
 * BAND SELECT
-xband0 band_source0 0 0 vdd_logic vdd_logic band0 sky130_fd_sc_hd__buf_2
-xband1 band_source1 0 0 vdd_logic vdd_logic band1 sky130_fd_sc_hd__buf_2
-xband2 band_source2 0 0 vdd_logic vdd_logic band2 sky130_fd_sc_hd__buf_2
-xband3 band_source3 0 0 vdd_logic vdd_logic band3 sky130_fd_sc_hd__buf_2
+* The 1 kohm source resistance keeps an ideal source off the cells' gates, where it stalled the solver at code steps
+rband0 band_source0 band_in0 1k
+rband1 band_source1 band_in1 1k
+rband2 band_source2 band_in2 1k
+rband3 band_source3 band_in3 1k
+xband0 band_in0 0 0 vdd_logic vdd_logic band0 sky130_fd_sc_hd__buf_2
+xband1 band_in1 0 0 vdd_logic vdd_logic band1 sky130_fd_sc_hd__buf_2
+xband2 band_in2 0 0 vdd_logic vdd_logic band2 sky130_fd_sc_hd__buf_2
+xband3 band_in3 0 0 vdd_logic vdd_logic band3 sky130_fd_sc_hd__buf_2
 
 * OSCILLATOR
 .include analog_blocks.inc

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was brought up, with its cause and the fix that the design or
-bench now carries. Figures come from schematic simulations through ``signoff sim`` unless the entry says otherwise.
+Each entry is a failure met while the circuit was brought up, repaired and drawn, with its cause and the fix that
+the design or bench now carries. Figures come from schematic simulations through ``signoff sim`` unless the entry says otherwise.
 
 Oscillator core
 ---------------
@@ -46,7 +46,7 @@ Amplitude detection
   The follower area is capped by the 0.03 pF tank-load limit and by tracking over the cap corners. The ten
   amplitude_mismatch samples stay within -3.7% and +5.2%, so the row holds, but the budget is not met.
 - **Comparator offset.** The kit's pfet mismatch is 5.9 mV um, not the 5 mV um first assumed, and the cross-coupled
-  PMOS add their own mismatch at about 0.16 of its value. The input pair is 420/0.5 a side and the cross-coupled PMOS
+  PMOS add their own mismatch at about 0.16 of its value. The input pair is 420/0.15 a side and the cross-coupled PMOS
   20 um, which gave 1.13 mV sigma in 40 fixed-seed samples at typical (scratch runs).
 - **Comparator headroom.** The PMOS input needs about 0.95 V between vdd and its common mode at slow_cold to resolve
   in 2 ns. At a fixed 0.8 V common mode it took 3.7 ns. The bench follows the detector's output level over corners.
@@ -62,3 +62,32 @@ Logic and co-simulation
   small" on the clock source at the first clock edge after the enable, whatever the edge time or integration method.
   A charge tolerance of 1e-16 (default 1e-14) in the simulator options cleared it, and the clock now starts with a
   rising edge at time zero as the FSM bench does.
+
+Repairs of the first circuit
+----------------------------
+
+- **Larger followers moved the trip by 9%.** The 7 um2 followers that bring the random trip error down add about
+  25 fF at the crest, against 6 fF before. With the old 77 fF and 39 fF attenuator the gate saw about 0.56 of the
+  tank swing instead of 0.63, and the trip rose out of the detector bench's sweep (typical). The coupling MIM is now
+  two 77 fF units and the bottom MIM 70 fF, which gives 0.65 at the gate and about 55 fF on each tank node.
+- **The divider could not place the trip.** One of the 50 units moves the trip by about 5% of the amplitude. The
+  string now has 100 half-length units, typed out by ``analog/krivco_divider.py``, with vtrip at 67 of them, and the
+  bottom MIM trims what a unit cannot.
+- **Comparator kickback on the detector's filters.** With the real comparator as its load, each strobe kicks peak
+  and ref by a few hundred millivolts, which the 11 kohm filters return within about 20 ns. The 102 fF filter
+  capacitors are small against the comparator's 0.3 to 0.55 pF inputs, so the droop after trial 0 is set by the
+  whole 0.6 pF. The peak side's sink is now twice the area and current (7.6 uA), for about 15 mV/ns of droop and
+  40 to 44 ns to settle within 1% of the trip after a 0.4 V fall (detector bench, every corner), against the
+  75 ns to the strobe.
+- **Four replica sinks cost simulation time.** The replica's four series stacks of eight devices are one stack
+  of four times the width, which has the same area, current and matching and 27 fewer devices.
+- **The trip spreads over corners.** On the detector bench the trip is 0.603, 0.615 and 0.626 of the supply at
+  slow_cold, typical and fast_hot. The gate capacitance does not follow the MIM corners and the followers' loss
+  does not scale with the supply. 30 mV of second-harmonic common mode lowers it by 2.7 to 3.6% more.
+- **A band source stalled the solver at a code step.** With a 10 ps step ceiling the cal bench stopped at
+  slow_cold with "timestep too small" on the branch of an ideal band source that fed a kit buffer's gate directly,
+  at the clock edge of a code step. The band sources now reach the buffers through 1 kohm, as every other input
+  does.
+- **A looser charge tolerance stalls it too.** chgtol of 1e-14 (the default) cut the cal bench's iterations by a
+  third, but stopped with "timestep too small" at a code step, so 1e-16 stays.
+

@@ -35,8 +35,8 @@ Plan review
      - en switched the bias off, so each enable recharged the DAC gate line from 100 uA and full code could still be
        short when trial 0 was strobed.
      - serious
-     - iref and the gate line stay biased while en is low; en acts through the bit switches; trial 0 lasts eight
-       cycles.
+     - iref and the gate line stay biased while en is low; en acts through the bit switches. Trial 0 lasted eight
+       cycles in the first circuit and is back to four (review of the first circuit, finding 1).
      - startup row at slow_cold; cal_time row at every corner; the cal bench's supply current per trial
    * - 4
      - At code 31 the tank swings about 2.6 V differential, so the pair sees about 2.5 V gate to drain and the off bank
@@ -95,3 +95,123 @@ Second reading of the plan
      - The analog en is the FSM's synchronised enable (run), which rises only once the clock has passed en through
        two flops and falls with en. The clock must run until done.
      - cal and tune benches drive the analog en from run; fsm bench holds run low while en is low
+
+Review of the first circuit
+---------------------------
+
+The landed schematic was read with the waveforms of one CI run, as a designer reads a circuit at a review. The
+findings are repairs, each with the run that now covers it. Figures of those runs are in the README and the design
+notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Full code overstresses the tank's thin-oxide devices in steady trial 0, not only in the enable surge: pair
+       gate to drain 2.2 to 2.5 V at band 8 and up to 3.57 V at band 0, fast_hot.
+     - serious
+     - Trial 0 is one trial time (100 ns). The startup and cal benches print the peak voltage across every
+       thin-oxide device on the tank or its coupled nodes for the enable peak, steady trial 0 and after done. No
+       device was changed, since a higher-threshold pair raises the trial-0 swing (R1).
+     - project rows device_stress_after_done at every corner and band edge; what stays above 1.98 V in trial 0 is
+       the pending row code31-stress with its figures
+   * - 2
+     - Enable and code steps kick the DAC's gate line through the Cgd of 31 units: 29.8 mA at enable against
+       17.8 mA, and a 17% amplitude dip after a step from code 31 to 19.
+     - serious
+     - Current steering into dump nodes held at the tail's level by replicas of the pair, a larger gate line, and
+       charge cancellation at enable; standby current stays at the bias.
+     - dac_steps bench at every corner (supply current, gate line and tail after enable and each code step)
+   * - 3
+     - At band 0 the search stops at the floor code, whose amplitude does not scale with the supply.
+     - serious (predicted)
+     - The trip is placed for the widest landing step (R2), so the floor code's amplitude still lands inside
+       the limit.
+     - cal at both band edges at every corner and at the supply-temperature crossings
+   * - 4
+     - The second-harmonic common mode shifts the single-ended crest, so the trip sat near 0.646 vdd instead of
+       0.627.
+     - serious
+     - The trip is measured directly on the detector bench at every corner (including its common-mode shift) and
+       placed near 0.61 vdd; the remaining spread is recorded.
+     - detector bench at every corner; amplitude rows
+   * - 5
+     - The comparator's 0.3 to 0.55 pF inputs dwarf the detector's 102 fF filters, so the detector's time
+       constants and droop were wrong and neither block bench saw its neighbour.
+     - serious
+     - The detector bench drives the real comparator, strobed like a trial. The sizes' comments give the measured
+       droop and settling.
+     - detector bench (droop, settling, decisions against the sign of peak minus ref)
+   * - 6
+     - The trip could not be observed: peak, ref and the hold nodes were not saved, and the bracketed trip error had
+       3 to 5% resolution.
+     - serious
+     - The cal bench saves them and prints peak minus ref at each strobe; the detector bench finds the trip by
+       interpolation at each corner.
+     - cal post log; detector.trip_ratio
+   * - 7
+     - cmp_clk of the startup bench came from an ideal source, the start-up overshoot was not printed, and pushing was
+       judged at band 8 only.
+     - minor
+     - Every IP pin is driven through a kit cell or a source impedance; the startup bench prints overshoot_pct;
+       pushing is a row at both band edges too.
+     - startup bench; project row pushing_band_edges
+   * - 8
+     - Comments disagreed with the circuit (varactor settling, bank step, comparator size, buffer switch drop), and
+       the comparator file opened with a header.
+     - minor
+     - Comments corrected; the comparator has no header.
+     - reading of the netlists
+   * - 9
+     - CI cost 156 CPU minutes, too much for the drawn core and the model still to come.
+     - minor
+     - Shorter cal and tune runs and a 10 ps step ceiling; the figures at both settings are in the design notes.
+     - CI wall time in the README
+
+Review of the repairs
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A higher-threshold pair raises the steady full-code swing, because the tank's trough sits at the tail.
+     - serious
+     - The pair keeps nfet_01v8; no device change is counted as a stress repair.
+     - trial-0 stress figures of the startup and cal benches
+   * - R2
+     - At band 0 one code step near the floor is 11.5 to 12.2% of the amplitude, so the trip must sit lower than
+       the band 8 step suggests.
+     - serious
+     - A finer divider (100 units) and an attenuator trim put the trip near 0.61 vdd on the detector bench.
+     - amplitude_band_edges at every corner and at the crossings
+   * - R3
+     - The crest shift from the second-harmonic common mode spans 3.9% over corners and band edges.
+     - serious
+     - Accepted and recorded: the detector bench prints the shift for 30 mV and 60 mV of common mode.
+     - detector.trip_cm30_pct and trip_cm60_pct at every corner
+   * - R4
+     - The random trip error is 3.2 to 3.6% at 3 sigma with 3/0.5 followers.
+     - serious
+     - 7 um2 followers with the attenuator rebalanced, the peak side's sink doubled in area, the comparator kept at
+       its size.
+     - amplitude_mismatch row (ten fixed-seed samples)
+   * - R5
+     - Steering through nfet dump switches leaves an off unit's drain away from the tail, and steering with en
+       draws 15 mA while disabled.
+     - minor
+     - Dump nodes sit on replicas of the pair at its current density and are cut off with en.
+     - dac_steps bench (standby current, kick after each step)
+

@@ -12,7 +12,7 @@ from krivco.measure import (MeasureError, amplitude, crossings, cycle_amplitudes
 TARGET_SHARE = 0.65  # calibrated differential peak, of the supply
 ENABLE_WINDOW = 30e-9  # enable surge, counted from the analog en
 TRIAL_TIME = 100e-9
-TRIP_SHARE = 0.627  # designed comparator trip, of the supply
+TRIP_SHARE = 0.612  # comparator trip on the detector bench at typical, of the supply
 OSCILLATING_V = 0.1  # least differential amplitude that counts as oscillation
 
 
