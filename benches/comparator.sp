@@ -1,6 +1,5 @@
 krivco_comparator: +-3 mV strobes, decision held through the reset that follows
-* The common mode follows the detector's hold level over supply, where a PMOS input has least drive.
-.param cm = {0.64 + (vdd - 1.62) * 0.61 / 0.36}
+* The common mode comes from a copy of the detector's replica, so it follows process, supply and temperature.
 .param dv = 3m
 
 vdd vdd 0 {vdd}
@@ -9,11 +8,19 @@ xck ck 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 xdut vdd 0 cmp_clk inp inn cmp krivco_comparator
 ccmp cmp 0 5f
 
+* COMMON MODE
+* Two 7/1 followers on 30 uA from 0.67 vdd, as the replica side sits at the trip
+vgate_ref gate_ref 0 {0.67*vdd}
+xfollow1 vdd gate_ref cm 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xfollow2 vdd gate_ref cm 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+isink cm 0 30u
+ccm cm 0 0.2p
+
 * differential steps at 18.5, 43.5, 68.5, 93.5, 118.5 ns (0.1 ns ramps)
-vsp sp 0 pwl(0 {cm-dv/2} 18.5n {cm-dv/2} 18.6n {cm+dv/2} 43.5n {cm+dv/2} 43.6n {cm-dv/2}
-+ 68.5n {cm-dv/2} 68.6n {cm+dv/2} 93.5n {cm+dv/2} 93.6n {cm-dv/2} 118.5n {cm-dv/2} 118.6n {cm+dv/2})
-vsn sn 0 pwl(0 {cm+dv/2} 18.5n {cm+dv/2} 18.6n {cm-dv/2} 43.5n {cm-dv/2} 43.6n {cm+dv/2}
-+ 68.5n {cm+dv/2} 68.6n {cm-dv/2} 93.5n {cm-dv/2} 93.6n {cm+dv/2} 118.5n {cm+dv/2} 118.6n {cm-dv/2})
+vstep step 0 pwl(0 {-dv} 18.5n {-dv} 18.6n {dv} 43.5n {dv} 43.6n {-dv}
++ 68.5n {-dv} 68.6n {dv} 93.5n {dv} 93.6n {-dv} 118.5n {-dv} 118.6n {dv})
+bsp sp 0 v = v(cm) + v(step)/2
+bsn sn 0 v = v(cm) - v(step)/2
 rsp sp inp 2k
 rsn sn inn 2k
 chp inp 0 0.5p
@@ -60,5 +67,6 @@ if n2 > cmp_neg_v
   let cmp_neg_v = n2
 end
 let kick_mv = kmax * 1e3
-print cmp_pos_v cmp_neg_v resolve_ns kick_mv
+meas tran cm_v avg v(cm) from=10n to=15n
+print cmp_pos_v cmp_neg_v resolve_ns kick_mv cm_v
 .endc

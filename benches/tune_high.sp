@@ -10,7 +10,7 @@ vband2 band_source2 0 0
 vband3 band_source3 0 0
 
 * ENABLE AND TAIL CODE
-* Calibration at band 0 and the high end of vtune lands on the floor code 8
+* Code 8, where calibration at band 0 and the high end of vtune lands at typical and slow_cold
 .param tail_code=8
 ven_source en_source 0 pulse(0 {vdd} {t_en} 100p 100p 1 2)
 xen en_source 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
