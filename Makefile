@@ -1,11 +1,13 @@
 CONFIG := signoff/krivco.toml
 VVP := build/rtl/krivco_cal.vvp
-GDS := build/gds/krivco_pair.gds build/gds/krivco_tail_dac.gds build/gds/krivco_bank.gds
+CORE := krivco_pair krivco_tail_dac krivco_bank
+GDS := $(CORE:%=build/gds/%.gds)
+FOLDED := $(CORE:%=build/extracted/%.folded.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout pictures cal startup tune comparator crossings check test
+.PHONY: all rtl layout extract pictures cal startup tune comparator crossings check test
 
-all: rtl layout
+all: rtl extract
 
 rtl: $(VVP)
 
@@ -18,26 +20,33 @@ layout: $(GDS)
 $(GDS) &: layout/*.py
 	python3 layout/krivco_core.py
 
+# Magic's extraction through signoff, then each set of fingers folded into one device
+extract: $(FOLDED)
+
+build/extracted/%.folded.spice: build/gds/%.gds analog/%.spice krivco/fingers.py
+	signoff extract -D folded= signoff/$*.toml $*
+	python3 -m krivco.fingers build/extracted/$*.spice $@
+
 pictures: layout
 	$(PYTHON_EXE) layout/plot.py
 
-cal: rtl layout
+cal: rtl extract
 	signoff sim $(CONFIG) cal --corner typical --samples 0 --at edge=0
 
-startup: rtl layout
+startup: rtl extract
 	signoff sim $(CONFIG) startup --corner slow_cold
 
-tune: rtl layout
+tune: rtl extract
 	signoff sim $(CONFIG) tune --corner typical
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner typical
 
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges
-crossings: rtl layout
+crossings: rtl extract
 	signoff run crossings/krivco_crossings.toml --only spec -v
 
-check: rtl layout
+check: rtl extract
 	signoff lock
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

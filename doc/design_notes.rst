@@ -91,3 +91,14 @@ Repairs of the first circuit
 - **A looser charge tolerance stalls it too.** chgtol of 1e-14 (the default) cut the cal bench's iterations by a
   third, but stopped with "timestep too small" at a code step, so 1e-16 stays.
 
+- **The floor code capped the amplitude at band 0.** At ff, 1.62 V and 100 C (crossing run) every trial passed down
+  to the floor code 8 in band 0, which left the amplitude at +10.2%, since one code there is about 12% of the
+  amplitude. The floor on the benches is now 6. Code 6 still starts the oscillator in band 15 at slow_cold, the
+  case with the least gm (t90 22 ns, 0.37 V, project row startup_floor_band_15).
+- **The comparator bench's common mode was a straight line in vdd.** Fitted between slow_cold and fast_hot, it put
+  1.25 V on the PMOS inputs at ss, 1.98 V and -20 C, where the comparator took 7.7 ns. The bench now takes its
+  common mode from a copy of the detector's replica (two 7/1 followers on 30 uA from 0.67 vdd), 0.29 to 0.56 V
+  over the corners and crossings, and the comparator resolves in 0.34 to 0.80 ns.
+- **An on bank switch sees the supply plus its drain's dip.** After calibration an on switch holds its gate at vdd
+  while its drains swing about 30 mV below ground with the tank's common mode, so its gate to drain reaches
+  2.01 V at a 1.98 V supply. The off switches stay below 1.81 V. The case is listed in pending.

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import gdstk
 
@@ -342,10 +341,3 @@ def draw(library):
     label(cell, "met1", "vss", 0, ring_bottom + TAP / 2)
     return cell
 
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    draw(library)
-    folder = Path(__file__).resolve().parents[1] / "build" / "gds"
-    folder.mkdir(parents=True, exist_ok=True)
-    library.write_gds(folder / "krivco_bank.gds")

@@ -1,7 +1,3 @@
-from pathlib import Path
-
-import gdstk
-
 from parts import TAP, cuts, label, nfet, ptap_ring, rect, via_stack
 
 W = 5.0  # finger width of 80/0.15 in 16 fingers
@@ -85,10 +81,3 @@ def draw(library):
     label(cell, "met1", "vss", middle, ring[1] + TAP / 2)
     return cell
 
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    draw(library)
-    folder = Path(__file__).resolve().parents[1] / "build" / "gds"
-    folder.mkdir(parents=True, exist_ok=True)
-    library.write_gds(folder / "krivco_pair.gds")

@@ -72,7 +72,7 @@ band 0 the search lands on the floor code 8 at typical and slow_cold, where that
 |---|---|---|
 | clk | input | 40 MHz; must run from en until done |
 | en | input | asynchronous; low resets the FSM and drops run |
-| floor[4:0] | input | lowest code the search may return |
+| floor[4:0] | input | lowest code the search may return; 6 in every bench |
 | cmp | input | sampled on the edge that ends each trial |
 | code[4:0], cmp_clk | output | to the analog block |
 | run | output | en after two flops of the clock, cleared at once when en falls; drives the analog en |
@@ -83,8 +83,10 @@ Rules of use:
 - The code is calibrated for one band. After every band change the PLL must calibrate again (en low, then high),
   because the tank's loss changes with frequency and the amplitude at a frozen code moves by far more than 10%.
 - The analog en follows run, so a stopped clock leaves the oscillator off rather than at full code.
-- Full code (31) drives the pair to about 3 V gate to drain. It is allowed only during trial 0 of a calibration;
-  continuous operation at code 31 is not.
+- Full code (31) drives the pair to about 3 V gate to drain. It is allowed only during trial 0 of a calibration
+  (100 ns per enable); continuous operation at code 31 is not.
+- floor must be 6 or more: code 6 is the lowest shown to start the oscillator in band 15 at slow_cold, and a floor of
+  8 held band 0 at +10% of amplitude at ff, 1.62 V and 100 C.
 
 ## Use
 
@@ -92,23 +94,28 @@ krivco needs the sign-off command `signoff`, installed on the design machines, b
 SKY130 PDK under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failure is on the list in `signoff/pending`.
 
-    make cal      # the cal bench at typical, with the FSM, printing its figures
-    make check    # builds the FSM from source, runs signoff on every configuration in signoff/, then the tests
+    make cal        # one cal run at typical, band 8, with the FSM, printing its figures
+    make layout     # draws the pair, tail DAC and bank into build/gds/
+    make check      # builds the FSM and the layout, runs signoff on every configuration in signoff/, then the tests
+    make crossings  # outside CI: the blocks' short benches at the crossings of the specification's ranges
+    make pictures   # the layout PNGs in doc/, with KLayout's Python ($PYTHON_EXE)
 
 `make startup`, `make tune` and `make comparator` run the other benches at one corner each. The
-Python measurements need numpy, and the tests pytest.
+Python measurements need numpy, the layout script gdstk, and the tests pytest.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| analog/ | one hand-written subcircuit a block, and krivco_analog, the level above |
+| analog/ | one hand-written subcircuit a block, krivco_analog, the level above, and the divider's generator |
+| layout/ | krivco_core.py, the gdstk script that draws the pair, tail DAC and bank, and plot.py for the pictures |
+| crossings/ | the configuration of the crossing runs, outside CI |
 | rtl/ | krivco_cal, the calibration FSM |
-| benches/ | ngspice decks: startup, cal, tune, comparator, detector, fsm and their includes |
+| benches/ | ngspice decks: startup, cal, tune, tune_high, dac_steps, comparator, detector, fsm and their includes |
 | krivco/ | waveform measurements that the decks' post steps run |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
 | tests/ | measurement tests on signals with known answers, bench tests, planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossings record and layout pictures |
 
 ## Run time
 
