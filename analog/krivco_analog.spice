@@ -2,7 +2,7 @@
 + vtune vvar cmp_clk cmp tankp tankn outp outn
 * CORE
 xpair tankp tankn tail vss krivco_pair
-xdac vss iref en code0 code1 code2 code3 code4 tail krivco_tail_dac
+xdac vdd vss iref en code0 code1 code2 code3 code4 tail krivco_tail_dac
 xbank tankp tankn band0 band1 band2 band3 v60 vss krivco_bank
 xvaractor tankp tankn vtune vvar vss krivco_varactor
 
@@ -25,10 +25,10 @@ xdecap1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xdecap2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ESTIMATED WIRE LOADS
-* Routes to the off-core coil dominate; the rest are short runs inside the core
-cwire_tankp tankp vss 100f
-cwire_tankn tankn vss 100f
-cwire_tail tail vss 30f
+* The pair, tail DAC and bank carry their own extracted wiring, so the tank keeps only its route to the
+* off-core coil and the pair-to-DAC tail, which abuts, has none
+cwire_tankp tankp vss 70f
+cwire_tankn tankn vss 70f
 cwire_iref iref vss 30f
 cwire_en en vss 20f
 cwire_code0 code0 vss 10f
