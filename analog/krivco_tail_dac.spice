@@ -1,6 +1,6 @@
 .subckt krivco_tail_dac vdd vss nbias en code0 code1 code2 code3 code4 tail
 * REFERENCE DIODE
-* iref enters at nbias; two 5/0.5 halves at 100 uA set the 10 uA/um that every unit repeats
+* iref enters at nbias. Two 5/0.5 halves at 100 uA set the 10 uA/um that every unit repeats.
 XMR1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=0.7 as=0.7 pd=5.28 ps=5.28
 XMR2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=0.7 as=0.7 pd=5.28 ps=5.28
 
@@ -13,13 +13,13 @@ XCF gate vss sky130_fd_pr__cap_mim_m3_1 w=78 l=60 $ 9.4 pF, as much as the time 
 * ENABLE CANCELLATION
 * At enable each unit leaves triode at 0 V for saturation at the tail's level and hands about 19 fC of overlap
 * and channel charge to the line, 0.58 pC in all. Each bit has a cap from the line to its own cancel node,
-* 2^k parts of 0.43 pF, which rests one threshold below vdd while en is low and falls when onk rises, as the
+* 2^k parts of 0.41 pF, which rests one threshold below vdd while en is low and falls when onk rises, as the
 * bit's drains do. The rest level tracks the drains' own rise over the corners to within about 20%.
-XCC0 gate cancel0 sky130_fd_pr__cap_mim_m3_1 w=2.48 l=2.48
-XCC1 gate cancel1 sky130_fd_pr__cap_mim_m3_1 w=3.57 l=3.57
-XCC2 gate cancel2 sky130_fd_pr__cap_mim_m3_1 w=5.12 l=5.12
-XCC3 gate cancel3 sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
-XCC4 gate cancel4 sky130_fd_pr__cap_mim_m3_1 w=10.38 l=10.38
+XCC0 gate cancel0 sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
+XCC1 gate cancel1 sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49
+XCC2 gate cancel2 sky130_fd_pr__cap_mim_m3_1 w=4.99 l=4.99
+XCC3 gate cancel3 sky130_fd_pr__cap_mim_m3_1 w=7.12 l=7.12
+XCC4 gate cancel4 sky130_fd_pr__cap_mim_m3_1 w=10.14 l=10.14
 XNU0 vdd en_n cancel0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57 $ raises cancel0 while en is low, no load
 XNU1 vdd en_n cancel1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XNU2 vdd en_n cancel2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
@@ -86,7 +86,7 @@ XSD4 dump4 off4 d4 vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=33.6 as=33.
 * DUMP REPLICAS
 * Copies of the pair from vdd, gate high as the tank's centre: 10 um a unit is the pair's density near the
 * landing codes (160 um for about 15 units), so a dump node carrying its bit rests near the tail's level.
-* Gated by en so that nothing flows while the IP is off; the units then sit in triode at 0 V.
+* They are gated by en, so nothing flows while the IP is off and the units sit in triode at 0 V.
 XMD0 vdd dump_gate dump0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.4 as=2.125 pd=10.56 ps=15.85
 XMD1 vdd dump_gate dump1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.8 as=2.8 pd=21.12 ps=21.12
 XMD2 vdd dump_gate dump2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.6 as=5.6 pd=42.24 ps=42.24
@@ -98,22 +98,29 @@ XPE1 en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=
 XNE1 en_n en vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.7125 as=0.7125 pd=5.57 ps=5.57
 XPE2 dump_gate en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.4 nf=1 ad=0.7125 as=0.7125 pd=5.57 ps=5.57 $ weak, raises the replicas over about 5 ns
 XNE2 dump_gate en_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XPE3 en_late en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.4 nf=1 ad=0.7125 as=0.7125 pd=5.57 ps=5.57 $ slow, holds bit 4 back
+XNE3 en_late en_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.7125 as=0.7125 pd=5.57 ps=5.57
 
 * BIT DRIVERS
 * sel_nk = nand(codek, en). on and off are cross-coupled NANDs: on rises before off falls, and off rises
 * before on falls, so a bit always has a path and its drain never drops while it changes sides. The weak
 * stacks stretch the overlap to about 1 ns. Every bit has the same driver.
+* off rises through 2 um pull-ups, four times weaker than on's, because a leaving bit's current moves to its
+* dump node as soon as off conducts. With equal pull-ups a step that turns the MSB on and bit 3 off (15 to 23)
+* loses about 15% of the tail current for a nanosecond at slow_cold.
+* Bit 4 takes en_late, so at enable the MSB's switch gates charge after the other bits' and the supply surge
+* is split in two.
 XPA0 sel_n0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XPB0 sel_n0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XNA0 sel_n0 code0 mid_sel0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XNB0 mid_sel0 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XPC0 on0 sel_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85 $ 0.5 ns rise into the 240 um switch
-XPD0 on0 off0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
+XPC0 on0 sel_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85 $ 0.5 ns rise into bit 4's 240 um switch
+XPD0 on0 off0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
 XNC0 on0 sel_n0 mid_on0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XND0 mid_on0 off0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XPF0 off0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
-XPG0 off0 en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
-XPH0 off0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
+XPF0 off0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.425 pd=2.56 ps=3.85
+XPG0 off0 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.28 pd=2.56 ps=2.56
+XPH0 off0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.425 pd=2.56 ps=3.85
 XNF0 off0 code0 mid_off0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XNG0 mid_off0 en low_off0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XNH0 low_off0 on0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
@@ -123,12 +130,12 @@ XPB1 sel_n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285
 XNA1 sel_n1 code1 mid_sel1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XNB1 mid_sel1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XPC1 on1 sel_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
-XPD1 on1 off1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
+XPD1 on1 off1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
 XNC1 on1 sel_n1 mid_on1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XND1 mid_on1 off1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XPF1 off1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
-XPG1 off1 en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
-XPH1 off1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
+XPF1 off1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.425 pd=2.56 ps=3.85
+XPG1 off1 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.28 pd=2.56 ps=2.56
+XPH1 off1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.425 pd=2.56 ps=3.85
 XNF1 off1 code1 mid_off1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XNG1 mid_off1 en low_off1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XNH1 low_off1 on1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
@@ -138,12 +145,12 @@ XPB2 sel_n2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285
 XNA2 sel_n2 code2 mid_sel2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XNB2 mid_sel2 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XPC2 on2 sel_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
-XPD2 on2 off2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
+XPD2 on2 off2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
 XNC2 on2 sel_n2 mid_on2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XND2 mid_on2 off2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XPF2 off2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
-XPG2 off2 en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
-XPH2 off2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
+XPF2 off2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.425 pd=2.56 ps=3.85
+XPG2 off2 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.28 pd=2.56 ps=2.56
+XPH2 off2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.425 pd=2.56 ps=3.85
 XNF2 off2 code2 mid_off2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XNG2 mid_off2 en low_off2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XNH2 low_off2 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
@@ -153,28 +160,28 @@ XPB3 sel_n3 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285
 XNA3 sel_n3 code3 mid_sel3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XNB3 mid_sel3 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XPC3 on3 sel_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
-XPD3 on3 off3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
+XPD3 on3 off3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
 XNC3 on3 sel_n3 mid_on3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XND3 mid_on3 off3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XPF3 off3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
-XPG3 off3 en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
-XPH3 off3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
+XPF3 off3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.425 pd=2.56 ps=3.85
+XPG3 off3 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.28 pd=2.56 ps=2.56
+XPH3 off3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.425 pd=2.56 ps=3.85
 XNF3 off3 code3 mid_off3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XNG3 mid_off3 en low_off3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XNH3 low_off3 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 
 XPA4 sel_n4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XPB4 sel_n4 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XPB4 sel_n4 en_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XNA4 sel_n4 code4 mid_sel4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XNB4 mid_sel4 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XNB4 mid_sel4 en_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XPC4 on4 sel_n4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
-XPD4 on4 off4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
+XPD4 on4 off4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
 XNC4 on4 sel_n4 mid_on4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XND4 mid_on4 off4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XPF4 off4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
-XPG4 off4 en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.12 pd=8.56 ps=8.56
-XPH4 off4 on4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.12 as=1.7 pd=8.56 ps=12.85
+XPF4 off4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.425 pd=2.56 ps=3.85
+XPG4 off4 en_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.28 pd=2.56 ps=2.56
+XPH4 off4 on4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.28 as=0.425 pd=2.56 ps=3.85
 XNF4 off4 code4 mid_off4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XNG4 mid_off4 en low_off4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XNG4 mid_off4 en_late low_off4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XNH4 low_off4 on4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.14 as=1.14 pd=8.57 ps=8.57
 .ends krivco_tail_dac

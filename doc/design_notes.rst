@@ -102,3 +102,31 @@ Repairs of the first circuit
 - **An on bank switch sees the supply plus its drain's dip.** After calibration an on switch holds its gate at vdd
   while its drains swing about 30 mV below ground with the tank's common mode, so its gate to drain reaches
   2.01 V at a 1.98 V supply. The off switches stay below 1.81 V. The case is listed in pending.
+- **Cal and tune did not get twice as fast.** A 10 ps step ceiling (from 5 ps) and a cal run of 0.96 us (from
+  1.15 us, since trial 0 is now 100 ns) cut the cal bench's CPU time by a factor of 1.2 and left tune's unchanged,
+  because with a charge tolerance of 1e-16 the solver's own steps near 6 ps set the pace. Relaxing the tolerance
+  stalls the solver (entry above), and a ceiling that the solver actually reaches moves the output frequency by
+  3.5 MHz (10 ps with chgtol 1e-14), the trapezoidal rule's phase error of about (wh)^2/12. The figures at both
+  settings, typical, first circuit, one run each through ``signoff sim``:
+
+  ============================== ================ ================
+  Figure                         5 ps, 1.15 us    10 ps, 0.96 us
+  ============================== ================ ================
+  amp_err_pct band 8 / 0 / 15    3.94 / -2.30 /   3.85 / -2.41 /
+                                 2.25             2.13
+  f_out_ghz band 8 / 0 / 15      2.4968 / 2.9011  2.4959 / 2.9001
+                                 / 2.2326         / 2.2310
+  pushing_mhz_per_v 8 / 0 / 15   1.49 / 14.4 /    1.34 / 15.2 /
+                                 10.2             8.6
+  power_mw                       15.887           15.888
+  tune f_low / f_high (GHz)      2.2418 / 2.8641  2.2403 / 2.8635
+  tune overlap_mhz               40.42            40.54
+  CPU, three cal runs / tune     1247 s / 728 s   1036 s / 749 s
+  ============================== ================ ================
+
+- **Magic's extraction simulated five times slower.** Every finger of the drawn core came out as a device of its
+  own (988 in the tail DAC, 68 in the bank, 34 in the pair), and the startup bench ran for more than 11 minutes
+  where the schematic took about 2. ``krivco/fingers.py`` folds each set of fingers that share their nets, model and
+  length into one device of the summed width and junctions, keeping every extracted capacitor, and the
+  configurations simulate that netlist (``make extract``). The startup bench with the folded core takes 3.5 CPU
+  minutes at slow_cold.

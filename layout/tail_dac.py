@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import gdstk
 
 import parts
@@ -120,8 +118,9 @@ def draw_array(cell, x, y):
                 if net == "gate":
                     straps.append((pad_x0, pad_y0, pad_x1, pad_y1))
                     continue
+                wanted = "nbias" if net == "nbias" else "vss"
                 inside = [centre for strip, centre in device["strips"]
-                          if pad_x0 + 0.13 <= centre <= pad_x1 - 0.13 and strip == ("nbias" if net == "nbias" else "vss")]
+                          if pad_x0 + 0.13 <= centre <= pad_x1 - 0.13 and strip == wanted]
                 centre = inside[len(inside) // 2]
                 rect(cell, "met1", centre - 0.13, box[3] - 0.1, centre + 0.13, pad_y0 + 0.05)
 
@@ -399,8 +398,8 @@ def draw_logic(cell, x, y, p_islands, n_islands, p_tracks, n_tracks, lines, jump
 def draw_driver(cell, x, y, bit):
     code = f"code{bit}"
     p_islands = [
-        (4.0, 0.15, ["vdd", "on", "vdd", "on", "vdd", "off", "vdd", "off", "vdd", "off", "vdd"],
-         ["sel_n", "sel_n", "off", "off", "code", "code", "en", "en", "on", "on"]),
+        (4.0, 0.15, ["vdd", "on", "vdd", "on", "vdd"], ["sel_n", "sel_n", "off", "off"]),
+        (1.0, 0.15, ["vdd", "off", "vdd", "off", "vdd", "off", "vdd"], ["code", "code", "en", "en", "on", "on"]),
         (1.0, 0.15, ["vdd", "sel_n"], ["code"]),
         (1.0, 0.15, ["sel_n", "vdd"], ["en"]),
     ]
@@ -413,7 +412,7 @@ def draw_driver(cell, x, y, bit):
         (1.0, 0.15, ["sel_n", "mid_sel"], ["code"]),
         (1.0, 0.15, ["mid_sel", "vss"], ["en"]),
     ]
-    p_tracks = {"sel_n": (3.1, 3.44), "on": (2.0, 2.34), "off": (1.0, 1.34)}
+    p_tracks = {"sel_n": (3.55, 3.89), "off": (3.05, 3.39), "on": (2.0, 2.34)}
     n_tracks = {"vss": (0.08, 0.42), "sel_n": (0.6, 0.94), "on": (1.6, 1.94), "off": (2.5, 2.84)}
     lines = {"code": 4.6, "en": 5.2, "sel_n": 5.8, "on": 6.4, "off": 7.0}
     return draw_logic(cell, x, y, p_islands, n_islands, p_tracks, n_tracks, lines, ["sel_n", "on", "off"],
@@ -424,16 +423,18 @@ def draw_enable(cell, x, y):
     p_islands = [
         (4.0, 0.15, ["vdd", "en_n"], ["en"]),
         (2.5, 0.4, ["vdd", "dump_gate"], ["en_n"]),
+        (2.5, 0.4, ["vdd", "en_late"], ["en_n"]),
     ]
     n_islands = [
         (2.5, 0.15, ["en_n", "vss"], ["en"]),
         (4.0, 0.15, ["dump_gate", "vss"], ["en_n"]),
+        (2.5, 0.15, ["en_late", "vss"], ["en_n"]),
     ]
-    p_tracks = {"dump_gate": (2.68, 3.02), "en_n": (3.22, 3.56)}
-    n_tracks = {"vss": (0.08, 0.42), "en_n": (0.58, 0.92), "dump_gate": (1.08, 1.42)}
+    p_tracks = {"en_late": (2.14, 2.48), "dump_gate": (2.68, 3.02), "en_n": (3.22, 3.56)}
+    n_tracks = {"vss": (0.08, 0.42), "en_n": (0.58, 0.92), "dump_gate": (1.08, 1.42), "en_late": (1.58, 1.92)}
     lines = {"en": 5.2, "en_n": 5.8}
-    return draw_logic(cell, x, y, p_islands, n_islands, p_tracks, n_tracks, lines, ["en_n", "dump_gate"],
-                      down=("en_n", "dump_gate"))
+    return draw_logic(cell, x, y, p_islands, n_islands, p_tracks, n_tracks, lines,
+                      ["en_n", "dump_gate", "en_late"], down=("en_n", "dump_gate"))
 
 
 # FLOORPLAN
@@ -448,10 +449,10 @@ SWITCH_Y = 68.0
 SWITCH_LINES = ["dump_gate", "on4", "off4", "on3", "off3", "on2", "off2", "on1", "off1", "on0", "off0", "en_n"]
 SWITCH_LINE_Y = 73.8
 LOGIC_Y = 84.2
-DRIVER_PITCH = 21.5
+DRIVER_PITCH = 22.5
 ENABLE_X = 119.0
 MIM_LINE = (78.0, 60.0)  # XCF
-MIM_CANCEL = [2.48, 3.57, 5.12, 7.3, 10.38]  # XCC0 to XCC4
+MIM_CANCEL = [2.42, 3.49, 4.99, 7.12, 10.14]  # XCC0 to XCC4
 CANCEL_X = 124.0
 RES_W = 5.73  # XRF
 RES_L = 0.51  # at 0.5 Magic finds a 10 nm sliver of body
@@ -631,8 +632,18 @@ def draw(library):
         rect(cell, "met2", a - 0.3, low, b + 0.3, high)
 
     # Shared logic lines and rails
+    # en runs from bit 3 onwards; bit 4's own en line takes en_late over a met3 run above the channel
     en_low, en_high = enable["lines"]["en"]
-    rect(cell, "met2", 1.2, en_low, enable["box"][2], en_high)
+    en_start = blocks[3]["box"][0]
+    rect(cell, "met2", en_start, en_low, enable["box"][2], en_high)
+    late_y = (LOGIC_Y + 6.9, LOGIC_Y + 7.4)
+    late_x = blocks[4]["box"][0] + 1.0
+    rect(cell, "met2", late_x - 0.25, en_low - 0.1, late_x + 0.25, en_high + 0.1)
+    via_stack(cell, late_x - 0.25, en_low - 0.1, late_x + 0.25, en_high + 0.1, "met2", "met3")
+    rect(cell, "met3", late_x - 0.25, en_low - 0.1, late_x + 0.25, late_y[1])
+    late_jumper = enable["jumpers"]["en_late"]
+    rect(cell, "met3", late_x - 0.25, late_y[0], late_jumper + 0.25, late_y[1])
+    via_stack(cell, late_jumper - 0.25, late_y[0], late_jumper + 0.25, late_y[1], "met1", "met3")
     vss_track = (LOGIC_Y + 0.08, LOGIC_Y + 0.42)
     rect(cell, "met2", 0, vss_track[0], width, vss_track[1])
     for edge in (0, width - RING):
@@ -655,15 +666,9 @@ def draw(library):
     label(cell, "met3", "vss", sum(VSS_BUS) / 2, first["y"] + 1.0)
     label(cell, "met3", "vdd", right, (SWITCH_Y + LOGIC_Y) / 2)
     label(cell, "met2", "nbias", ax1 + 2.0, (nbias_low + nbias_high) / 2)
-    label(cell, "met2", "en", 1.6, (en_low + en_high) / 2)
+    label(cell, "met2", "en", en_start + 0.3, (en_low + en_high) / 2)
     label(cell, "met4", "tail", (sx0 + sx1) / 2, (sy0 + sy1) / 2)
     label(cell, "met1", "gate", (gate_bus[0] + gate_bus[1]) / 2, gate_y)
     return cell
 
 
-if __name__ == "__main__":
-    library = gdstk.Library()
-    draw(library)
-    folder = Path(__file__).resolve().parents[1] / "build" / "gds"
-    folder.mkdir(parents=True, exist_ok=True)
-    library.write_gds(folder / "krivco_tail_dac.gds")
