@@ -127,13 +127,15 @@ notes.
      - serious
      - Current steering into dump nodes held at the tail's level by replicas of the pair, a larger gate line, and
        charge cancellation at enable; standby current stays at the bias.
-     - dac_steps bench at every corner (supply current, gate line and tail after enable and each code step)
+     - project rows dac_gate_enable, dac_gate_step, dac_enable_surge and dac_standby of the drawn DAC at every
+       corner; the surge and the step kick at fast_hot are pending with their figures
    * - 3
      - At band 0 the search stops at the floor code, whose amplitude does not scale with the supply.
      - serious (predicted)
-     - The trip is placed for the widest landing step (R2), so the floor code's amplitude still lands inside
-       the limit.
-     - cal at both band edges at every corner and at the supply-temperature crossings
+     - The floor is 6 rather than 8, since a crossing run showed every trial passing down to code 8 at ff, 1.62 V
+       and 100 C (+10.2%). Code 6 starts band 15 at slow_cold.
+     - project rows amplitude_band_edges at every corner and startup_floor_band_15; cal at both band edges at the
+       supply-temperature crossings
    * - 4
      - The second-harmonic common mode shifts the single-ended crest, so the trip sat near 0.646 vdd instead of
        0.627.
@@ -195,7 +197,8 @@ Review of the repairs
      - At band 0 one code step near the floor is 11.5 to 12.2% of the amplitude, so the trip must sit lower than
        the band 8 step suggests.
      - serious
-     - A finer divider (100 units) and an attenuator trim put the trip near 0.61 vdd on the detector bench.
+     - A finer divider (100 units) and an attenuator trim put the trip near 0.61 vdd on the detector bench, and the
+       floor is 6 (finding 3).
      - amplitude_band_edges at every corner and at the crossings
    * - R3
      - The crest shift from the second-harmonic common mode spans 3.9% over corners and band edges.
