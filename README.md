@@ -22,6 +22,21 @@ CML buffer drives the PLL's divider.
           |     iref 100 uA
 ```
 
+The pair, tail DAC and bank are drawn by `layout/krivco_core.py` (`make layout`, pictures by `make pictures`):
+
+| krivco_pair (207 um2) | krivco_bank (6629 um2) |
+|---|---|
+| ![pair](doc/layout_krivco_pair.png) | ![bank](doc/layout_krivco_bank.png) |
+
+![krivco_tail_dac (14113 um2)](doc/layout_krivco_tail_dac.png)
+
+- Pair: two 80/0.15 devices in 5 um fingers, interdigitated ABBA so that both share one centroid, a shorted dummy
+  finger at each end, tank buses of 2 um on met1 to met3 in parallel.
+- Tail DAC: the 31 mirror units and the reference in one common-centroid array with dummies around it, the
+  steering switches, dump replicas and bit drivers beside it, and the gate line's 9.4 pF MIM.
+- Bank: 1, 2, 4 and 8 equal 7.75 um MIM units a side, the two sides mirrored about the centre line under met4 tank
+  sheets, the switches in the middle and the off-bias resistors and inverters below.
+
 ## Results
 
 Every figure below is from the schematic (kit devices with junction areas and estimated wire loads), simulated by
