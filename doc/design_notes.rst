@@ -130,3 +130,28 @@ Repairs of the first circuit
   length into one device of the summed width and junctions, keeping every extracted capacitor, and the
   configurations simulate that netlist (``make extract``). The startup bench with the folded core takes 3.5 CPU
   minutes at slow_cold.
+
+Tail DAC
+--------
+
+- **Plain steering still kicked the gate line at enable.** With every bit steered to the tail or to a dump node on
+  a replica of the pair, code steps left the line alone, but at enable the 31 units leave triode at 0 V for
+  saturation and hand about 0.58 pC to the line, +53 mV. Each bit now has a cancel MIM (2^k parts of 0.41 pF) from
+  the line to a node that rests one threshold below vdd and is pulled down by that bit's own on signal.
+- **One cancel capacitor timed by an inverter chain did not follow the bits.** It left +16 mV at fast_hot, because
+  the MSB's drains rise 0.3 ns after the others. The per-bit pull-downs above replaced it.
+- **The replicas and switch gates drew 11% more supply in the enable nanosecond.** The dump replicas' gate rises
+  over about 5 ns through a weak pull-up, and the MSB is enabled a little later than the other bits.
+- **A leaving bit dropped the tail.** A 15% tail dip on the step from code 15 to 23 at slow_cold came from a bit
+  whose current moved to its dump as soon as its off switch conducted. The off pull-ups are four times weaker than
+  the on ones, so a bit always has a path and changes sides make-before-break.
+- **Still open at fast_hot.** The enable surge is 18.7% and a code step moves the line by 5.5 mV (dac_steps bench,
+  extracted DAC), because the cancel nodes' rest level, one threshold below vdd, does not follow the 0.81 V rise of
+  the drains there, and the tail rises 0.35 V from code 31 to 15. A cascode or a rest level that tracks the drains
+  would be needed; both rows are pending.
+- **The detector's sinks dip nbias at enable.** Their en-gated stacks pull about 10 mV from nbias when en rises,
+  which sags the gate line by 7 to 9 mV a few nanoseconds later. The larger line capacitor and a slight
+  under-cancellation offset it here; the detector's sinks staying biased while en is low would remove it.
+- **Layout.** Magic's licon.9 asks 0.235 um from a pfet's poly contact to p+, more than parts.nfet gives, so the
+  DAC's pfets use a 0.24 um bar gap. The unit array's centre was more than 15 um from a tap (LU.2), so tap rows
+  run between the unit rows. res_high_po at l=0.5 left a 10 nm sliver of body in Magic, so XRF is l=0.51.
