@@ -57,12 +57,12 @@ def mos(cell, kind, x, y, w, l, strips, gates, top=(), bottom=()):
     return device
 
 
-def _track_positions(y):
+def _stack_tracks(bottom, tracks, space):
+    """(low, high) of each net's track, stacked upwards from bottom."""
     positions = {}
-    bottom = y + 0.2
-    for net, width in TRACKS:
+    for net, width in tracks:
         positions[net] = (snap(bottom), snap(bottom + width))
-        bottom += width + TRACK_SPACE
+        bottom += width + space
     return positions
 
 
@@ -81,7 +81,7 @@ def draw_array(cell, x, y):
     rows = []
     for index, plan in enumerate(reversed(PLAN)):
         row_y = y + index * ROW_PITCH
-        tracks = _track_positions(row_y)
+        tracks = _stack_tracks(row_y + 0.2, TRACKS, TRACK_SPACE)
         used = {"vss"}
         straps = []
         for column, kind in enumerate(plan):
@@ -161,18 +161,9 @@ def _segment_fingers(bit):
     return strips, gates
 
 
-def _switch_tracks(y):
-    positions = {}
-    bottom = y + 0.05
-    for net, width in SWITCH_TRACKS:
-        positions[net] = (snap(bottom), snap(bottom + width))
-        bottom += width + SWITCH_TRACK_SPACE
-    return positions
-
-
 def draw_switches(cell, x, y, order=(4, 3, 2, 1, 0)):
     """One row of steering switches and dump replicas, a segment a bit; gate bars face up."""
-    tracks = _switch_tracks(y)
+    tracks = _stack_tracks(y + 0.05, SWITCH_TRACKS, SWITCH_TRACK_SPACE)
     segments = {}
     cursor = x
     for bit in order:
