@@ -39,33 +39,59 @@ The pair, tail DAC and bank are drawn by `layout/krivco_core.py` (`make layout`,
 
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire loads), simulated by
-`signoff run signoff/krivco.toml` as CI runs it; the table's column names the corner. None comes from an extracted
-layout, since nothing is drawn yet, and there is no phase-noise figure yet because the model is not built.
+Every figure below comes from the whole circuit with the pair, tail DAC and bank drawn and extracted (Magic,
+capacitance only, fingers folded into one device each) and every other block from its schematic with junction
+areas and estimated wire loads. The table's column names the corner.
 
-Run: `make check` on a clean clone, 2026-12-23 (CI's command). All figures from the schematic.
+Run: `bash .ci/run` on a clean clone of commit d9004b4 with shared/ beside it, 2026-12-24 (CI's command;
+these rows from `signoff run signoff/krivco.toml`). Source: extracted core, rest schematic.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| tune_low, f at band 15 and vtune 0.2 V (GHz) | at most 2.40 | 2.242 | 2.126 | 2.362 |
-| tune_high, f at band 0 and vtune vdd - 0.2 V (GHz) | at least 2.60 | 2.864 | 2.736 | 2.995 |
-| tune_overlap, least overlap of adjacent bands (MHz) | at least 0 | 40.4 | 34.3 | 46.9 |
-| startup, enable to 90% of final amplitude at code 31 (ns) | at most 200 | | 4.8 | |
-| cal_time, enable to done (ns) | at most 1000 | 630 | 630 | 630 |
-| amplitude, error against 0.65 vdd at band 8 (%) | within 10 | +3.9 | +4.1 | +2.2 |
-| amplitude_mismatch, ten fixed-seed samples (%) | within 10 | -3.7 to +5.2 | | |
-| amplitude_band_edges, band 0 / band 15 (%) | within 10 | -2.3 / +2.3 | +0.4 / +1.1 | +3.7 / +1.5 |
-| pushing (MHz/V) | at most 60 | 1.5 | 6.3 | 4.9 |
-| power after calibration (mW) | at most 44 | 15.9 | | |
-| function_typical, output frequency at band 8 (GHz) | 2.40 to 2.60 | 2.497 | | |
-| function, differential swing at the divider (V) | at least 0.40 | 0.741 | 0.710 | 0.658 |
-| landing code at band 8 | | 13 | 13 | 13 |
+| tune_low, f at band 15 and vtune 0.2 V (GHz) | at most 2.40 | 2.215 | 2.098 | 2.334 |
+| tune_high, f at band 0 and vtune vdd - 0.2 V (GHz) | at least 2.60 | 2.799 | 2.680 | 2.919 |
+| tune_overlap, least overlap of adjacent bands (MHz) | at least 0 | 40.1 | 33.8 | 46.7 |
+| startup, enable to 90% of final amplitude at code 31 (ns) | at most 200 | | 6.65 | |
+| cal_time, enable to done (ns) | at most 1000 | 530 | 530 | 630 |
+| amplitude, error against 0.65 vdd at band 8 (%) | within 10 | -3.5 | -4.3 | +1.3 |
+| amplitude_mismatch, ten fixed-seed samples (%) | within 10 | -0.9 to +4.0 | | |
+| pushing (MHz/V) | at most 60 | 6.9 | 2.1 | 0.2 |
+| power after calibration (mW) | at most 44 | 32.4 | | |
+| function_typical, output frequency at band 8 (GHz) | 2.40 to 2.60 | 2.460 | | |
+| function, differential swing at the divider (V) | at least 0.40 | 0.717 | 0.670 | 0.656 |
+| landing code at band 8 | | 12 | 12 | 13 |
+
+Rows of the project's own, from the same run:
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| amplitude_band_edges, band 0 / band 15 (%) | within 10 | -1.1 / +1.8 | +2.4 / 0.0 | +3.1 / +0.8 |
+| pushing_band_edges, band 0 / band 15 (MHz/V) | at most 60 | 23.5 / 4.9 | 6.4 / 3.8 | 6.5 / 0.5 |
+| startup_floor_band_15, code 6 (ns) | at most 200 | | 16.9 | |
+| device_stress_after_done, band 8 (V) | at most 1.98 | 1.83 | 1.65 | 2.01 (pending) |
+| device_stress_after_done_band_edges, band 0 / band 15 (V) | at most 1.98 | 1.58 / 1.83 | 1.44 / 1.65 | 1.76 / 2.01 (pending) |
+| detector_decisions, wrong over the trip sweep | 0 | 0 | 0 | 0 |
+| detector_gate_low / detector_gate_high at code 31 (V) | at least 0 | 0.070 / 0.082 | 0.055 / 0.065 | 0.089 / 0.105 |
 
 Phase noise, the model's frequency error and the logic rows are not measured yet; `signoff/pending` lists them with
-every other part that is not built. At code 31 (startup bench, slow_cold) the pair sees 2.72 V gate to drain and
-2.81 V drain to source, and the off bank switches' drains dip to -0.31 V, which is why code 31 is only allowed in
-trial 0. The band-edge amplitudes come from the same cal bench with the band and vtune at the ends of the range; at
-band 0 the search lands on the floor code 8 at typical and slow_cold, where that code already passes.
+every other part that is not built and every row that is missed. Power is higher than the first circuit's 15.9 mW
+because the steering DAC draws its full 16 mA at every code. The after-done stress that misses at fast_hot is an on
+bank switch, whose gate sits at vdd while its drains dip about 30 mV below ground.
+
+In steady trial 0 (code 31, 100 ns per enable) the largest device voltage is the pair's drain to source: 2.39,
+2.23 and 2.53 V at band 8 (typical, slow_cold, fast_hot), 2.89, 2.73 and 3.00 V at band 0, and 2.14, 1.98 and
+2.30 V at band 15 (cal bench, same run). This is an operating limit of the IP, listed as code31-stress.
+
+The drawn blocks have configurations of their own, each with its locked row on the extracted block, from the same
+run:
+
+| Configuration | DRC (KLayout and Magic) | LVS | Locked row | Verdict |
+|---|---|---|---|---|
+| krivco_pair | clean | match | startup 6.61 ns at slow_cold | PASS, layout fault caught |
+| krivco_tail_dac | clean | match | startup 6.56 ns at slow_cold | OPEN: enable surge 18.7% and code-step kick 5.5 mV at fast_hot (own rows) |
+| krivco_bank | clean | match | tune_high 2.849 / 2.720 / 2.980 GHz (band 0, code 8) | PASS |
+
+The crossings of the specification's ranges are recorded in doc/crossings.rst.
 
 ## Ports
 
@@ -105,8 +131,8 @@ Rules of use:
 
 ## Use
 
-krivco needs the sign-off command `signoff`, installed on the design machines, besides ngspice, Icarus Verilog and the
-SKY130 PDK under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+krivco needs the sign-off command `signoff`, installed on the design machines, besides ngspice, Icarus Verilog, Magic,
+Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failure is on the list in `signoff/pending`.
 
     make cal        # one cal run at typical, band 8, with the FSM, printing its figures
@@ -127,22 +153,23 @@ Python measurements need numpy, the layout script gdstk, and the tests pytest.
 | crossings/ | the configuration of the crossing runs, outside CI |
 | rtl/ | krivco_cal, the calibration FSM |
 | benches/ | ngspice decks: startup, cal, tune, tune_high, dac_steps, comparator, detector, fsm and their includes |
-| krivco/ | waveform measurements that the decks' post steps run |
+| krivco/ | waveform measurements that the decks' post steps run, and the finger folding of extracted netlists |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
 | tests/ | measurement tests on signals with known answers, bench tests, planted faults |
 | doc/ | design review, design notes, crossings record and layout pictures |
 
 ## Run time
 
-Single-threaded ngspice runs, timed in the CI run above with eight runs side by side on eight cores:
+The whole CI run above (`bash .ci/run`, 8 cores, single-threaded ngspice runs side by side) took 2783 s, 46 min,
+against the 30 minutes that CI aims at:
 
-| Bench | Simulated | CPU time a run |
-|---|---|---|
-| startup (slow_cold) | 0.4 us | 2.2 min |
-| cal | 1.15 us | 8 min |
-| tune | 1.9 us | 13 to 14.5 min |
-| comparator | 155 ns | 6 s |
-| fsm | 1.2 us | 15 s |
+| Step | Wall time |
+|---|---|
+| signoff krivco, spec (9 cal runs at the corners and band edges, 10 mismatch samples, 3 tune, 2 startup, 3 detector) | 33.4 min |
+| signoff krivco, planted circuit fault (startup at slow_cold) | 2.4 min |
+| signoff krivco_bank, krivco_pair (with its layout fault), krivco_tail_dac | about 9 min |
+| tests (34) | 0.5 min |
 
-A whole `make check` (19 cal runs, 3 tune runs, the startup run, the planted fault and the tests) took 27.6 minutes
-of wall time on eight cores in the last CI run, and 31 minutes in the run before it. The cal runs are most of it.
+The cal and tune runs are most of it. A 10 ps step ceiling and a shorter cal run made cal 1.2 times faster on the
+first circuit and tune no faster (design notes, with the figures at both settings), and the steering DAC's drivers
+added devices to every run. Bringing CI under 30 minutes is still open (bench-speed in signoff/pending).
