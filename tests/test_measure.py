@@ -275,6 +275,17 @@ def test_start_up_time_is_counted_from_enable():
     assert figures["amp_full_code_v"] == pytest.approx(2.2, rel=1e-2)
 
 
+def test_overshoot_against_the_final_amplitude():
+    waves = start_up_record(40e-9, 1e-9, 2.0)
+    time = waves["time"]
+    boost = np.where((time > 60e-9) & (time < 80e-9), 1.2, 1.0)
+    for node in ("v(tankp)", "v(tankn)"):
+        waves[node] = 1.62 + (waves[node] - 1.62) * boost
+    figures = post.startup(waves, 1.62)
+    assert figures["overshoot_pct"] == pytest.approx(20, abs=0.5)
+    assert post.startup(start_up_record(40e-9, 1e-9, 2.0), 1.62)["overshoot_pct"] == pytest.approx(0, abs=0.5)
+
+
 def test_no_oscillation_fails_the_start_up_row():
     figures = post.startup(start_up_record(40e-9, 10e-9, 0.0), 1.62)
     assert figures["t90_ns"] > 380
