@@ -46,12 +46,20 @@ comparator:
 crossings: rtl extract
 	signoff run crossings/krivco_crossings.toml --only spec -v
 
+# The whole circuit takes most of the time, so every other configuration runs beside it on two cores
+OTHERS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 check: rtl extract
 	signoff lock
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	mkdir -p build/logs
+	signoff run $(CONFIG) > build/logs/krivco.log 2>&1 & whole=$$!; \
+	status=0; \
+	for config in $(OTHERS); do \
+	  signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; \
+	wait $$whole || status=1; \
+	cat build/logs/krivco.log $(patsubst signoff/%.toml,build/logs/%.log,$(OTHERS)); \
+	exit $$status
 	$(MAKE) test
 
 test:

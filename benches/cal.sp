@@ -21,7 +21,11 @@ save v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v(en) v(xdut.tail)
 + v(xdut.xdetector.holdp)
 + v(en_source) v(done) v(fail) v(cmp_clk) v(cmp) v(supply) i(vsupply) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.peak) v(xdut.ref) v(xdut.xdetector.holdref)
-tran 10p 0.96u 0 10p
+* A charge tolerance of 1e-14 lets the step reach its ceiling, which stays off round values: XSPICE
+* steps onto every event, and an event that falls within rounding of a source's breakpoint gives
+* a step near 1e-23 s and stops the run.
+option chgtol=1e-14
+tran 10p 0.96u 0 7.13p
 linearize
 write cal.raw
 .endc

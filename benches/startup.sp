@@ -31,7 +31,9 @@ save v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v(en) v(xdut.tail)
 + v(xdut.xbank.dp3) v(xdut.xbank.dn3) v(band0) v(band1) v(band2) v(band3) v(xdut.xvaractor.gp) v(xdut.xvaractor.gn)
 + v(xdut.xbuffer.gp) v(xdut.xbuffer.gn) v(xdut.xbuffer.common) v(xdut.xdetector.gatep) v(xdut.xdetector.gaten)
 + v(xdut.xdetector.holdp)
-tran 5p 400n 0 5p
+* Looser charge tolerance and a ceiling off round values, as on the cal bench
+option chgtol=1e-14
+tran 5p 250n 0 7.13p
 linearize
 write startup.raw
 .endc
