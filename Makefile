@@ -5,7 +5,7 @@ GDS := $(CORE:%=build/gds/%.gds)
 FOLDED := $(CORE:%=build/extracted/%.folded.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout extract pictures cal startup tune comparator crossings check test
+.PHONY: all rtl layout extract pictures cal startup tune comparator logic flow crossings check test
 
 all: rtl extract
 
@@ -42,6 +42,14 @@ tune: rtl extract
 comparator:
 	signoff sim $(CONFIG) comparator --corner typical
 
+# FSM's self-checking bench and reset test in Icarus
+logic:
+	signoff sim $(CONFIG) logic --corner typical
+
+# Stock OpenROAD flow of the FSM into build/flow, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow --corner typical
+
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: rtl extract
 	signoff run crossings/krivco_crossings.toml --only spec -v
@@ -54,5 +62,5 @@ check: rtl extract
 	done
 	$(MAKE) test
 
-test:
+test: rtl
 	python3 -m pytest -q tests

@@ -62,6 +62,10 @@ Logic and co-simulation
   small" on the clock source at the first clock edge after the enable, whatever the edge time or integration method.
   A charge tolerance of 1e-16 (default 1e-14) in the simulator options cleared it, and the clock now starts with a
   rising edge at time zero as the FSM bench does.
+- **The logic bench failed its own clock pause.** Held high, the clock stopped on a rising edge, and the bench took
+  the state it then watched in the same time step as that edge, before the FSM's nonblocking updates. Every sample
+  of the pause then differed from it, and the first run counted 1056 failed checks on a correct FSM. The bench now
+  takes the held state 0.1 ns after the edge.
 
 Repairs of the first circuit
 ----------------------------

@@ -73,14 +73,28 @@ Rows of the project's own, from the same run:
 | detector_decisions, wrong over the trip sweep | 0 | 0 | 0 | 0 |
 | detector_gate_low / detector_gate_high at code 31 (V) | at least 0 | 0.070 / 0.082 | 0.055 / 0.065 | 0.089 / 0.105 |
 
-Phase noise, the model's frequency error and the logic rows are not measured yet; `signoff/pending` lists them with
-every other part that is not built and every row that is missed. Power is higher than the first circuit's 15.9 mW
+Phase noise and the model's frequency error are not measured yet; `signoff/pending` lists them with every other
+part that is not built and every row that is missed. Power is higher than the first circuit's 15.9 mW
 because the steering DAC draws its full 16 mA at every code. The after-done stress that misses at fast_hot is an on
 bank switch, whose gate sits at vdd while its drains dip about 30 mV below ground.
 
 In steady trial 0 (code 31, 100 ns per enable) the largest device voltage is the pair's drain to source: 2.39,
 2.23 and 2.53 V at band 8 (typical, slow_cold, fast_hot), 2.89, 2.73 and 3.00 V at band 0, and 2.14, 1.98 and
 2.30 V at band 15 (cal bench, same run). This is an operating limit of the IP, listed as code31-stress.
+
+The calibration logic's rows are not in the CI run above. One run of each command bench (`make logic`, `make flow`)
+gave:
+
+| Row | Limit | Figure |
+|---|---|---|
+| logic_bench, failed checks of the self-checking bench (375 calibrations) | 0 | 0 |
+| logic_reset, unknown output bits after reset (11 samples of 9 bits) | 0 | 0 |
+| logic_setup, worst setup slack, slow corner (ns) | at least 0 | 13.47 |
+| logic_hold, worst hold slack, fast corner (ns) | at least 0 | 0.098 |
+| logic_routed, violations after detailed routing | 0 | 0 |
+
+The flow times the routed FSM with the kit's ss, 1.60 V, 100 C and ff, 1.95 V, -40 C libraries and a 5% derate,
+and took 88 s of wall time and 124 s of CPU on two threads.
 
 The drawn blocks have configurations of their own, each with its locked row on the extracted block, from the same
 run:
@@ -132,7 +146,7 @@ Rules of use:
 ## Use
 
 krivco needs the sign-off command `signoff`, installed on the design machines, besides ngspice, Icarus Verilog, Magic,
-Netgen, KLayout and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+Netgen, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failure is on the list in `signoff/pending`.
 
     make cal        # one cal run at typical, band 8, with the FSM, printing its figures
@@ -141,7 +155,9 @@ failure is on the list in `signoff/pending`.
     make crossings  # outside CI: the blocks' short benches at the crossings of the specification's ranges
     make pictures   # the layout PNGs in doc/, with KLayout's Python ($PYTHON_EXE)
 
-`make startup`, `make tune` and `make comparator` run the other benches at one corner each. The
+`make startup`, `make tune` and `make comparator` run the other benches at one corner each. `make logic` runs the
+FSM's self-checking bench and reset test in Icarus, and `make flow` takes the FSM through the stock OpenROAD flow
+into build/flow and times it at the slow and fast corners. The
 Python measurements need numpy, the layout script gdstk, and the tests pytest.
 
 ## Layout of the tree
@@ -152,8 +168,9 @@ Python measurements need numpy, the layout script gdstk, and the tests pytest.
 | layout/ | krivco_core.py, the gdstk script that draws the pair, tail DAC and bank, and plot.py for the pictures |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | rtl/ | krivco_cal, the calibration FSM |
-| benches/ | ngspice decks: startup, cal, tune, tune_high, dac_steps, comparator, detector, fsm and their includes |
-| krivco/ | waveform measurements that the decks' post steps run, and the finger folding of extracted netlists |
+| benches/ | ngspice decks: startup, cal, tune, tune_high, dac_steps, comparator, detector, fsm and their includes; the FSM's Icarus benches in benches/logic/ |
+| flow/ | the OpenROAD flow's configuration, constraints and the corner timing script of the FSM |
+| krivco/ | waveform measurements that the decks' post steps run, the finger folding of extracted netlists, and the logic bench's and flow's command scripts |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
 | tests/ | measurement tests on signals with known answers, bench tests, planted faults |
 | doc/ | design review, design notes, crossings record and layout pictures |
