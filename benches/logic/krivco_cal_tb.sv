@@ -131,79 +131,82 @@ module krivco_cal_tb;
     @(negedge clk);
     check(run === 1'b1, "run low after two rising edges");
 
-    // TRIALS
-    low = floor_value;
-    high = FULL_CODE;
-    trial_code = FULL_CODE;
-    finished = 1'b0;
-    cycles = 0;
-    t_done = 0;
-    paused = 0;
-    for (trial = 0; trial < MAX_TRIALS && !finished; trial++) begin
-      for (cycle = 1; cycle <= 4; cycle++) begin
-        if (cycles == drop_after) begin
-          drop_en();
-          return;
-        end
-        check(code === 5'(trial_code),
-              $sformatf("trial %0d cycle %0d: code %0d, expected %0d", trial, cycle, code, trial_code));
-        check(cmp_clk === (cycle == 4), $sformatf("trial %0d cycle %0d: cmp_clk %b", trial, cycle, cmp_clk));
-        check(done === 1'b0 && fail === 1'b0, $sformatf("trial %0d cycle %0d: %s", trial, cycle, state()));
-        if (cycles == pause_cycle) begin
-          pause_clock(PAUSE, pause_high);
-          paused = PAUSE;
-        end
-        @(negedge clk);
-        cycles++;
-      end
+    begin : search
 
-      passed = trial_code >= threshold_value;
-      if (trial == 0 && !passed) begin
-        finished = 1'b1;
-      end else begin
-        if (trial != 0 && passed) high = trial_code;
-        else if (trial != 0) low = trial_code + 1;
-        if (low == high) begin
-          trial_code = high;
+      // TRIALS
+      low = floor_value;
+      high = FULL_CODE;
+      trial_code = FULL_CODE;
+      finished = 1'b0;
+      cycles = 0;
+      t_done = 0;
+      paused = 0;
+      for (trial = 0; trial < MAX_TRIALS && !finished; trial++) begin
+        for (cycle = 1; cycle <= 4; cycle++) begin
+          if (cycles == drop_after) begin
+            drop_en();
+            disable search;
+          end
+          check(code === 5'(trial_code),
+                $sformatf("trial %0d cycle %0d: code %0d, expected %0d", trial, cycle, code, trial_code));
+          check(cmp_clk === (cycle == 4), $sformatf("trial %0d cycle %0d: cmp_clk %b", trial, cycle, cmp_clk));
+          check(done === 1'b0 && fail === 1'b0, $sformatf("trial %0d cycle %0d: %s", trial, cycle, state()));
+          if (cycles == pause_cycle) begin
+            pause_clock(PAUSE, pause_high);
+            paused = PAUSE;
+          end
+          @(negedge clk);
+          cycles++;
+        end
+
+        passed = trial_code >= threshold_value;
+        if (trial == 0 && !passed) begin
           finished = 1'b1;
         end else begin
-          trial_code = (low + high) / 2;
+          if (trial != 0 && passed) high = trial_code;
+          else if (trial != 0) low = trial_code + 1;
+          if (low == high) begin
+            trial_code = high;
+            finished = 1'b1;
+          end else begin
+            trial_code = (low + high) / 2;
+          end
         end
       end
-    end
-    check(finished, "the reference search did not end");
+      check(finished, "the reference search did not end");
 
-    // RESULT
-    expected = landing(threshold_value, floor_value);
-    check(trial_code == expected, $sformatf("the reference search gives %0d, the lowest passing code %0d",
-                                            trial_code, expected));
-    if (done !== 1'b1) begin
-      check(1'b0, $sformatf("not done after trial %0d: %s", trial - 1, state()));
-      waited = 0;
-      while (done !== 1'b1 && waited < 40) begin
-        @(negedge clk);
-        waited++;
+      // RESULT
+      expected = landing(threshold_value, floor_value);
+      check(trial_code == expected, $sformatf("the reference search gives %0d, the lowest passing code %0d",
+                                              trial_code, expected));
+      if (done !== 1'b1) begin
+        check(1'b0, $sformatf("not done after trial %0d: %s", trial - 1, state()));
+        waited = 0;
+        while (done !== 1'b1 && waited < 40) begin
+          @(negedge clk);
+          waited++;
+        end
       end
-    end
-    t_done = $realtime - HALF_PERIOD;
-    check(code === 5'(expected), $sformatf("landed on %0d, expected %0d", code, expected));
-    check(fail === (threshold_value > FULL_CODE), $sformatf("fail %b", fail));
-    check(cmp_clk === 1'b0, "cmp_clk high after done");
-    check(t_done - t_en - paused < DONE_LIMIT, $sformatf("done %0.1f ns after en with the clock running",
-                                                         t_done - t_en - paused));
+      t_done = $realtime - HALF_PERIOD;
+      check(code === 5'(expected), $sformatf("landed on %0d, expected %0d", code, expected));
+      check(fail === (threshold_value > FULL_CODE), $sformatf("fail %b", fail));
+      check(cmp_clk === 1'b0, "cmp_clk high after done");
+      check(t_done - t_en - paused < DONE_LIMIT, $sformatf("done %0.1f ns after en with the clock running",
+                                                           t_done - t_en - paused));
 
-    // FROZEN
-    repeat (12) begin
-      @(negedge clk);
-      check(code === 5'(expected) && done === 1'b1 && fail === (threshold_value > FULL_CODE)
-            && cmp_clk === 1'b0 && run === 1'b1, $sformatf("moved after done: %s", state()));
-    end
+      // FROZEN
+      repeat (12) begin
+        @(negedge clk);
+        check(code === 5'(expected) && done === 1'b1 && fail === (threshold_value > FULL_CODE)
+              && cmp_clk === 1'b0 && run === 1'b1, $sformatf("moved after done: %s", state()));
+      end
 
-    drop_en();
+      drop_en();
+    end
   endtask
 
   // SEQUENCE
-  int floors[5] = '{0, 6, 8, 17, 31};
+  localparam logic [24:0] FLOORS = {5'd31, 5'd17, 5'd8, 5'd6, 5'd0};
 
   initial begin
     #(HALF_PERIOD / 2);
@@ -211,28 +214,28 @@ module krivco_cal_tb;
     repeat (3) @(negedge clk);
 
     // Every threshold at every floor
-    foreach (floors[index])
+    for (int index = 0; index < 5; index++)
       for (int level = 0; level <= FULL_CODE + 2; level++)
-        calibrate(level, floors[index]);
+        calibrate(level, FLOORS[5 * index +: 5]);
 
     // en dropped in trial 0, mid-search and on the last trial, then a fresh calibration
-    foreach (floors[index]) begin
-      calibrate(13, floors[index], 2);
-      calibrate(20, floors[index]);
-      calibrate(9, floors[index], 11);
-      calibrate(4, floors[index]);
-      calibrate(27, floors[index], 21);
-      calibrate(33, floors[index]);
-      calibrate(0, floors[index], 6);
-      calibrate(13, floors[index]);
+    for (int index = 0; index < 5; index++) begin
+      calibrate(13, FLOORS[5 * index +: 5], 2);
+      calibrate(20, FLOORS[5 * index +: 5]);
+      calibrate(9, FLOORS[5 * index +: 5], 11);
+      calibrate(4, FLOORS[5 * index +: 5]);
+      calibrate(27, FLOORS[5 * index +: 5], 21);
+      calibrate(33, FLOORS[5 * index +: 5]);
+      calibrate(0, FLOORS[5 * index +: 5], 6);
+      calibrate(13, FLOORS[5 * index +: 5]);
     end
 
     // Clock held still in trial 0, in a strobe cycle and mid-search
     for (int level = 0; level <= FULL_CODE + 1; level += 3)
-      foreach (floors[index]) begin
-        calibrate(level, floors[index], -1, 1, 1'b0);
-        calibrate(level, floors[index], -1, 7, 1'b1);
-        calibrate(level, floors[index], -1, 14, 1'b0);
+      for (int index = 0; index < 5; index++) begin
+        calibrate(level, FLOORS[5 * index +: 5], -1, 1, 1'b0);
+        calibrate(level, FLOORS[5 * index +: 5], -1, 7, 1'b1);
+        calibrate(level, FLOORS[5 * index +: 5], -1, 14, 1'b0);
       end
 
     $display("logic.calibrations = %0d", calibrations);
