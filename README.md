@@ -94,7 +94,7 @@ gave:
 | logic_routed, violations after detailed routing | 0 | 0 |
 
 The flow times the routed FSM with the kit's ss, 1.60 V, 100 C and ff, 1.95 V, -40 C libraries and a 5% derate,
-and took 88 s of wall time and 124 s of CPU on two threads.
+and took 82 to 88 s of wall time and 114 to 124 s of CPU on two threads in three runs.
 
 The drawn blocks have configurations of their own, each with its locked row on the extracted block, from the same
 run:
