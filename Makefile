@@ -5,7 +5,7 @@ GDS := $(CORE:%=build/gds/%.gds)
 FOLDED := $(CORE:%=build/extracted/%.folded.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout extract pictures cal startup tune comparator logic flow crossings check test
+.PHONY: all rtl layout extract pictures datasheet cal startup tune comparator logic flow crossings check test
 
 all: rtl extract
 
@@ -29,6 +29,12 @@ build/extracted/%.folded.spice: build/gds/%.gds analog/%.spice krivco/fingers.py
 
 pictures: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# Tables and curves of doc/datasheet.md from the last sign-off run of the whole circuit; RUN names that run
+RUN_FOLDER ?= build/signoff/krivco
+datasheet:
+	test -n "$(RUN)" || { echo 'usage: make datasheet RUN="the run that made the figures"' >&2; exit 1; }
+	python3 -m krivco.datasheet $(RUN_FOLDER) "$(RUN)"
 
 cal: rtl extract
 	signoff sim $(CONFIG) cal --corner typical --samples 0 --at edge=0

@@ -159,3 +159,43 @@ Tail DAC
 - **Layout.** Magic's licon.9 asks 0.235 um from a pfet's poly contact to p+, more than parts.nfet gives, so the
   DAC's pfets use a 0.24 um bar gap. The unit array's centre was more than 15 um from a tap (LU.2), so tap rows
   run between the unit rows. res_high_po at l=0.5 left a 10 nm sliver of body in Magic, so XRF is l=0.51.
+
+Simulation time
+---------------
+
+- **A round step ceiling stopped the co-simulation.** With a charge tolerance of 1e-14 and a 7 ps ceiling the cal
+  bench ran at the ceiling and stopped at 437.5 ns (typical) with "timestep too small" and a step of 8.75e-24 s. XSPICE
+  cuts each step onto its next event with no lower bound, and on a regular grid of round steps an event time (a
+  sample plus the bridges' 10 ps delays) can fall within rounding of the clock source's own breakpoint. The ceiling
+  is now 7.13 ps, off the 10 ps grid of the benches' edges and delays. The same runs at slow_cold and
+  fast_hot had passed, so a stall of this kind shows only in some runs.
+- **Cal and tune are 1.36 and 1.34 times faster, not twice.** The charge tolerance of 1e-14 on the cal, tune and
+  startup benches removes the rejected steps (25% of them at 1e-16), and the 7.13 ps ceiling then sets the pace.
+  A ceiling of 10 ps moves the frequencies by about 2.8 MHz, the trapezoidal rule's phase error, against the 2 MHz
+  allowed. The after-done windows could not be shortened either: the output frequency still creeps by 0.1 MHz
+  between 150 and 200 ns after the supply step, which pushing needs settled. The startup bench, which needs no
+  settled frequency, also ends at 250 ns instead of 400 ns and runs 3.9 times faster. Figures at typical, extracted
+  core, one `signoff sim` run each on the same machine load, old deck (chgtol 1e-16, 10 ps) against new:
+
+  ============================== ====================== ======================
+  Figure                         1e-16, 10 ps           1e-14, 7.13 ps
+  ============================== ====================== ======================
+  cal amplitude per trial (V)    2.2877 / 1.5645 /      2.2873 / 1.5648 /
+                                 1.1178                 1.1174
+  peak - ref, trial 2 (mV)       +0.19 (pass)           0.00 (fail)
+  landing code, amp_err_pct      12, -3.47              13, +3.35
+  f_out at codes 31 / 18 / 12    2.38452 / 2.43130 /    2.38390 / 2.43045 /
+  (GHz, same window)             2.45970                2.46043
+  power_mw                       32.42                  32.46
+  stress trial 0 / done (V)      2.391 / 1.827          2.391 / 1.829
+  tune f_low / f_high (GHz)      2.21499 / 2.79861      2.21608 / 2.79788
+  tune overlap_mhz               40.05                  40.30
+  largest band-edge move (MHz)                          1.3 (band 14)
+  startup t90 at slow_cold (ns)  6.650                  6.652
+  wall time, cal / tune (s)      445 / 858              328 / 638
+  ============================== ====================== ======================
+
+  Every continuous figure moves by less than 1.3 MHz or 0.05% of amplitude. The landing code does not: code 12 at
+  typical sits 0.2 mV above the trip at the strobe, so the new setting fails it and lands on 13, with the amplitude
+  error moving from -3.5% to +3.3%. Both are within the 10% of the specification, and the mismatch samples show
+  how far the landing moves with a millivolt at the comparator.

@@ -170,6 +170,7 @@ def calibration(waves, vdd):
         "power_mw": -mean(time, current, *before) * vdd * 1e3,
         "f_out_ghz": f_before * 1e-9,
         "out_swing_v": amplitude(time, output, *before),
+        "out_common_v": mean(time, (outp + outn) / 2, *before),
         "pushing_mhz_per_v": abs(f_after - f_before) / abs(pin_after - pin_before) * 1e-6,
     }
     try:

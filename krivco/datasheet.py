@@ -1,0 +1,284 @@
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from krivco.measure import MeasureError, cycle_amplitudes, read_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+DOC = ROOT / "doc"
+CORNERS = ("typical", "slow_cold", "fast_hot")
+SUPPLY = {"typical": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
+TUNE_MARGIN_V = 0.2  # vtune runs from 0.2 V to vdd - 0.2 V
+TARGET_SHARE = 0.65
+PICTURE_LIMIT = 150_000  # bytes
+BAND_LINE = re.compile(r"^band (\d+): (\S+) to (\S+) GHz$")
+FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+TRIAL_LINE = re.compile(r"^trial (\d+): strobe (\S+) ns, amplitude (\S+) V, peak - ref (\S+) mV, (pass|fail), ")
+
+# Rows judged on each bench, and what their figures come from
+SOURCE = {
+    "tune": "extracted core",
+    "startup": "extracted core",
+    "cal": "extracted core",
+    "detector": "schematic",
+    "model": "model, extracted-core parameters",
+    "logic": "RTL in Icarus",
+    "flow": "routed FSM in OpenROAD",
+}
+
+
+# READING THE RUN
+def read_values(path):
+    """{row: {where: value}} from signoff's values.csv."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    rows = {}
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+        raise MeasureError(f"{path}: no row, where, value and unit columns")
+    for record in reader:
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise MeasureError(f"{path}: row {record['row']} at {record['where']} has no number") from None
+        rows.setdefault(record["row"], {})[record["where"]] = value
+    if not rows:
+        raise MeasureError(f"{path}: no values")
+    return rows
+
+
+def read_bands(path):
+    """[(f at vtune low, f at vtune high)] in GHz for bands 0 to 15 from a tune post log."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    found = {}
+    for line in lines:
+        match = BAND_LINE.match(line.strip())
+        if match:
+            found[int(match[1])] = (float(match[2]), float(match[3]))
+    missing = [band for band in range(16) if band not in found]
+    if missing:
+        raise MeasureError(f"{path}: no line for band {', '.join(map(str, missing))}")
+    return [found[band] for band in range(16)]
+
+
+def kvco_mhz_per_v(low_ghz, high_ghz, vdd):
+    """Average gain over the tuning range, vtune from 0.2 V to vdd - 0.2 V."""
+    return (high_ghz - low_ghz) * 1e3 / (vdd - 2 * TUNE_MARGIN_V)
+
+
+def read_figures(path):
+    """{name: value} from the 'name = value' lines of a post log."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    if not figures:
+        raise MeasureError(f"{path}: no figures")
+    return figures
+
+
+def need_figures(figures, names, path):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def read_trials(path):
+    """[(strobe ns, amplitude V, passed)] from a cal post log."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    trials = []
+    for line in lines:
+        match = TRIAL_LINE.match(line.strip())
+        if match:
+            trials.append((float(match[2]), float(match[3]), match[5] == "pass"))
+    if not trials:
+        raise MeasureError(f"{path}: no trial lines")
+    return trials
+
+
+# TABLES
+def row_table(rows, limits):
+    lines = ["| Row | Limit | Unit | Least | typical | Greatest | Source |", "|---|---|---|---|---|---|---|"]
+    for name, (limit, bench, unit) in limits.items():
+        values = rows.get(name)
+        if not values:
+            lines.append(f"| {name} | {limit} | {unit} | not measured | | | {SOURCE.get(bench, bench)} |")
+            continue
+        numbers = list(values.values())
+        typical = [value for where, value in values.items() if where.split()[0] == "typical"]
+        shown = f"{typical[0]:.4g}" if len(typical) == 1 else f"{min(typical):.4g} to {max(typical):.4g}" if typical else ""
+        lines.append(f"| {name} | {limit} | {unit} | {min(numbers):.4g} | {shown} | "
+                     f"{max(numbers):.4g} | {SOURCE.get(bench, bench)} |")
+    return "\n".join(lines)
+
+
+def band_table(bands_by_corner):
+    header = "| Band | " + " | ".join(f"{corner} low | {corner} high | {corner} KVCO" for corner in CORNERS) + " |"
+    lines = [header, "|---|" + "---|---|---|" * len(CORNERS)]
+    for band in range(16):
+        cells = []
+        for corner in CORNERS:
+            low, high = bands_by_corner[corner][band]
+            cells += [f"{low:.4f}", f"{high:.4f}", f"{kvco_mhz_per_v(low, high, SUPPLY[corner]):.0f}"]
+        lines.append(f"| {band} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def calibration_table(run):
+    names = ["landing_code", "t_cal_ns", "amp_err_pct", "out_swing_v", "out_common_v", "power_mw"]
+    lines = ["| Corner | Landing code | Enable to done (ns) | Amplitude error (%) | Output swing (V) | "
+             "Output common mode (V) | Power (mW) |", "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        path = run / "spec" / "cal" / corner / "post.log"
+        code, t_cal, error, swing, common, power = need_figures(read_figures(path), names, path)
+        lines.append(f"| {corner} | {code:.0f} | {t_cal:.0f} | {error:+.1f} | {swing:.3f} | {common:.3f} | {power:.1f} |")
+    return "\n".join(lines)
+
+
+def stress_table(run):
+    """Largest thin-oxide voltage in steady trial 0 at band 8 and at both ends of the range, with its device."""
+    folders = {"band 8": "{corner}", "band 0, vtune high": "{corner}_edge_1", "band 15, vtune low": "{corner}_edge_2"}
+    lines = ["| Case | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for case, pattern in folders.items():
+        cells = []
+        for corner in CORNERS:
+            path = run / "spec" / "cal" / pattern.format(corner=corner) / "post.log"
+            figures = read_figures(path)
+            devices = {name[:-len("_trial0_v")]: value for name, value in figures.items()
+                       if name.endswith("_trial0_v") and not name.startswith(("stress", "bank_drain_min"))}
+            if not devices:
+                raise MeasureError(f"{path}: no trial-0 device voltages")
+            worst = max(devices, key=devices.get)
+            cells.append(f"{devices[worst]:.2f} V ({worst.replace('_', ' ')})")
+        lines.append(f"| {case} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def read_limits(config_paths):
+    """{row: (limit text, bench)} in the order of the configuration files."""
+    limits = {}
+    for path in config_paths:
+        data = tomllib.loads(Path(path).read_text())
+        for spec in data.get("spec", []):
+            parts = []
+            if "min" in spec:
+                parts.append(f"at least {spec['min']:g}")
+            if "max" in spec:
+                parts.append(f"at most {spec['max']:g}")
+            limits[spec["name"]] = (", ".join(parts), spec["figure"].split(".")[0], spec.get("unit", ""))
+    return limits
+
+
+def replace_block(text, name, body):
+    begin, end = f"<!-- {name} begin -->", f"<!-- {name} end -->"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise MeasureError(f"doc/datasheet.md needs exactly one {begin} and one {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{body}\n{end}{tail}"
+
+
+# CURVES
+def save(figure, name):
+    import matplotlib.pyplot as plt
+
+    path = DOC / name
+    for dpi in (110, 90, 70):
+        figure.savefig(path, dpi=dpi)
+        if path.stat().st_size <= PICTURE_LIMIT:
+            break
+    else:
+        raise MeasureError(f"{path} is larger than {PICTURE_LIMIT} bytes")
+    plt.close(figure)
+
+
+def plot_tuning(bands_by_corner, label):
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 3, figsize=(11, 4), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        vdd = SUPPLY[corner]
+        ends = [TUNE_MARGIN_V, vdd - TUNE_MARGIN_V]
+        for band, (low, high) in enumerate(bands_by_corner[corner]):
+            axis.plot(ends, [low, high], color=plt.cm.viridis(band / 15), marker="o", markersize=2)
+        axis.axhspan(2.4, 2.6, color="0.9")
+        axis.set_title(corner)
+        axis.set_xlabel("vtune (V)")
+    axes[0].set_ylabel("frequency (GHz)")
+    figure.suptitle(f"Bands 0 (top) to 15, ends of vtune joined by lines; {label}", fontsize=9)
+    figure.tight_layout()
+    save(figure, "datasheet_tuning.png")
+
+
+def plot_calibration(raw_path, trials, vdd, label):
+    import matplotlib.pyplot as plt
+
+    waves = read_raw(raw_path)
+    for name in ("time", "v(tankp)", "v(tankn)", "v(code0)", "v(done)"):
+        if name not in waves:
+            raise MeasureError(f"{raw_path}: no {name}")
+    time = waves["time"]
+    centres, amplitudes = cycle_amplitudes(time, waves["v(tankp)"] - waves["v(tankn)"])
+    code = sum((waves[f"v(code{bit})"] > vdd / 2).astype(int) << bit for bit in range(5))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
+    top.plot(centres * 1e9, amplitudes, linewidth=0.8, label="differential peak")
+    top.axhline(TARGET_SHARE * vdd, color="0.4", linestyle="--", label="0.65 vdd")
+    for strobe, amplitude, passed in trials:
+        top.plot(strobe, amplitude, "o" if passed else "x", color="tab:green" if passed else "tab:red")
+    top.set_ylabel("amplitude (V)")
+    top.legend(loc="upper right", fontsize=8)
+    bottom.step(time * 1e9, code, where="post")
+    bottom.set_ylabel("tail code")
+    bottom.set_xlabel("time (ns)")
+    figure.suptitle(f"Calibration at typical, band 8; strobes pass (o) or fail (x); {label}", fontsize=9)
+    figure.tight_layout()
+    save(figure, "datasheet_calibration.png")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise MeasureError('usage: python3 -m krivco.datasheet RUN_FOLDER "RUN LABEL"')
+    run, label = Path(arguments[0]), arguments[1]
+    rows = read_values(run / "spec" / "values.csv")
+    limits = read_limits([ROOT / "signoff" / "krivco.limits.toml", ROOT / "signoff" / "krivco.toml"])
+    bands = {corner: read_bands(run / "spec" / "tune" / corner / "post.log") for corner in CORNERS}
+    trials = read_trials(run / "spec" / "cal" / "typical" / "post.log")
+
+    plot_tuning(bands, label)
+    plot_calibration(run / "spec" / "cal" / "typical" / "cal.raw", trials, SUPPLY["typical"], label)
+
+    sheet = DOC / "datasheet.md"
+    text = sheet.read_text()
+    stamp = f"Generated by krivco/datasheet.py from {label}."
+    text = replace_block(text, "rows", f"{stamp}\n\n{row_table(rows, limits)}")
+    text = replace_block(text, "bands", f"{stamp} Frequencies in GHz, KVCO in MHz/V.\n\n{band_table(bands)}")
+    text = replace_block(text, "calibration", f"{stamp}\n\n{calibration_table(run)}\n\n"
+                         "Largest voltage across a thin-oxide device in steady trial 0 (code 31):\n\n"
+                         f"{stress_table(run)}")
+    sheet.write_text(text)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,73 @@
+import pytest
+
+from krivco.datasheet import (kvco_mhz_per_v, read_bands, read_figures, read_trials, read_values, row_table,
+                              stress_table)
+from krivco.measure import MeasureError
+
+BANDS = "\n".join(f"band {band}: {2.7 - 0.03 * band:.4f} to {2.8 - 0.03 * band:.4f} GHz" for band in range(16))
+
+
+def test_bands_in_order(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("f_low_ghz = 2.2\n" + BANDS + "\n")
+    bands = read_bands(log)
+    assert bands[0] == (2.7, 2.8)
+    assert bands[15] == pytest.approx((2.25, 2.35))
+
+
+def test_band_missing_fails(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text(BANDS.replace("band 7:", "band seven:"))
+    with pytest.raises(MeasureError, match="band 7"):
+        read_bands(log)
+
+
+def test_kvco_over_the_tuning_range():
+    # 100 MHz over 0.2 V to 1.6 V
+    assert kvco_mhz_per_v(2.7, 2.8, 1.8) == pytest.approx(71.43, abs=0.01)
+    assert kvco_mhz_per_v(2.8, 2.7, 1.8) < 0
+
+
+def test_values_need_numbers(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\namplitude,typical,-3.5,%,schematic\n"
+                     "amplitude,fast_hot,1.3,%,schematic\n")
+    assert read_values(table) == {"amplitude": {"typical": -3.5, "fast_hot": 1.3}}
+    table.write_text("row,where,value,unit,netlist\namplitude,typical,,%,schematic\n")
+    with pytest.raises(MeasureError, match="no number"):
+        read_values(table)
+    table.write_text("row,value\namplitude,1\n")
+    with pytest.raises(MeasureError, match="columns"):
+        read_values(table)
+
+
+def test_row_table_spread_and_missing_row():
+    limits = {"amplitude": ("at least -10, at most 10", "cal", "%"), "phase_noise": ("at most -112", "model", "dBc/Hz")}
+    table = row_table({"amplitude": {"typical": -3.5, "slow_cold": -4.3, "fast_hot": 1.3}}, limits)
+    assert "| amplitude | at least -10, at most 10 | % | -4.3 | -3.5 | 1.3 | extracted core |" in table
+    assert "| phase_noise | at most -112 | dBc/Hz | not measured |" in table
+
+
+def test_trials_and_garbled_log(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("trial 0: strobe 125.4 ns, amplitude 2.2877 V, peak - ref +300.84 mV, pass, supply 17.882 mA\n"
+                   "trial 1: strobe 225.4 ns, amplitude 0.8547 V, peak - ref -56.13 mV, fail, supply 17.942 mA\n")
+    assert read_trials(log) == [(125.4, 2.2877, True), (225.4, 0.8547, False)]
+    log.write_text("trial zero\n")
+    with pytest.raises(MeasureError):
+        read_trials(log)
+    with pytest.raises(MeasureError):
+        read_figures(tmp_path / "absent.log")
+
+
+@pytest.mark.parametrize("pair, bank", [(2.39, 2.10), (2.10, 2.39)])
+def test_stress_names_the_worst_device(tmp_path, pair, bank):
+    for folder in ("typical", "typical_edge_1", "typical_edge_2", "slow_cold", "slow_cold_edge_1", "slow_cold_edge_2",
+                   "fast_hot", "fast_hot_edge_1", "fast_hot_edge_2"):
+        path = tmp_path / "spec" / "cal" / folder
+        path.mkdir(parents=True)
+        (path / "post.log").write_text(f"pair_vds_trial0_v = {pair}\nbank_vdg_trial0_v = {bank}\n"
+                                       f"bank_drain_min_trial0_v = -0.1\nstress_trial0_v = {max(pair, bank)}\n")
+    table = stress_table(tmp_path)
+    worst = "pair vds" if pair > bank else "bank vdg"
+    assert f"| band 8 | 2.39 V ({worst}) |" in table
