@@ -5,7 +5,7 @@ GDS := $(CORE:%=build/gds/%.gds)
 FOLDED := $(CORE:%=build/extracted/%.folded.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout extract pictures cal startup tune comparator crossings check test
+.PHONY: all rtl layout extract pictures cal startup tune comparator model model-sweep crossings check test
 
 all: rtl extract
 
@@ -41,6 +41,24 @@ tune: rtl extract
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner typical
+
+model: rtl extract
+	signoff sim $(CONFIG) model --corner typical
+
+# Outside CI: the model bench at each corner side by side, then the model over offset and over tail code.
+# A missed row does not stop the sweep; a missing parameter file does.
+MODEL_SWEEP := build/model_sweep
+CODE_STEP ?= 1
+
+model-sweep: rtl extract
+	rm -rf $(MODEL_SWEEP)
+	pids=; for corner in typical slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(MODEL_SWEEP)/$$corner > $(MODEL_SWEEP)-$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || echo "a model run failed or missed a row"; done
+	for corner in typical slow_cold fast_hot; do cat $(MODEL_SWEEP)-$$corner.log; done
+	python3 -m krivco.model_sweep $(MODEL_SWEEP) $(CODE_STEP)
 
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: rtl extract

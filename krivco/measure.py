@@ -10,7 +10,7 @@ class MeasureError(Exception):
 
 
 def read_raw(path):
-    """Vectors of a real, binary ngspice raw file, by lower-case name."""
+    """Vectors of a binary ngspice raw file, by lower-case name; an AC file's vectors are complex."""
     try:
         blob = Path(path).read_bytes()
     except OSError as error:
@@ -20,8 +20,10 @@ def read_raw(path):
         raise MeasureError(f"{path}: no binary section")
     header = blob[:marker].decode(errors="replace").split("\n")
     fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
-    if fields.get("Flags", "").lower() != "real":
-        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, not real")
+    flags = fields.get("Flags", "").lower()
+    if flags not in ("real", "complex"):
+        raise MeasureError(f"{path}: flags {fields.get('Flags')!r}, neither real nor complex")
+    width = 1 if flags == "real" else 2
     try:
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
         first = next(index for index, line in enumerate(header) if line.startswith("Variables:")) + 1
@@ -29,15 +31,18 @@ def read_raw(path):
     except (KeyError, ValueError, StopIteration, IndexError):
         raise MeasureError(f"{path}: garbled header") from None
     body = blob[marker + len("Binary:\n"):]
-    if len(body) != 8 * count * points or points < 2:
+    if len(body) != 8 * width * count * points or points < 2:
         raise MeasureError(f"{path}: {len(body)} bytes where {count} x {points} values were announced")
-    data = np.frombuffer(body, dtype="<f8")
-    data = data.reshape(points, count)
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count, width)
+    data = data[:, :, 0] if width == 1 else data[:, :, 0] + 1j * data[:, :, 1]
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds a value that is not a number")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    if np.any(np.diff(data[:, 0].real) <= 0):
+        raise MeasureError(f"{path}: the scale does not increase")
+    scale = data[:, 0].real
+    vectors = {name: data[:, column] for column, name in enumerate(names)}
+    vectors[names[0]] = scale
+    return vectors
 
 
 def crossings(time, value, level, rising=True):
@@ -114,3 +119,22 @@ def level_at(time, value, when):
     if not time[0] <= when <= time[-1]:
         raise MeasureError(f"{when:.4g} s lies outside the run")
     return float(np.interp(when, time, value))
+
+
+def harmonics(time, value, start, stop, count):
+    """Peak amplitude of harmonics 1 to count, over the whole cycles between rising zero crossings in the window."""
+    edges = crossings(time, value, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"fewer than two whole cycles between {start:.4g} and {stop:.4g} s")
+    first, last = edges[0], edges[-1]
+    cycles = edges.size - 1
+    omega = 2 * np.pi * cycles / (last - first)
+    inside = (time > first) & (time < last)
+    grid = np.concatenate(([first], time[inside], [last]))
+    samples = np.concatenate(([np.interp(first, time, value)], value[inside], [np.interp(last, time, value)]))
+    found = []
+    for order in range(1, count + 1):
+        phasor = np.trapezoid(samples * np.exp(-1j * order * omega * (grid - first)), grid)
+        found.append(2 * abs(phasor) / (last - first))
+    return np.array(found)

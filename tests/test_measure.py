@@ -91,7 +91,7 @@ def test_truncated_file_fails(tmp_path):
         read_raw(path)
 
 
-def test_complex_file_fails(tmp_path):
+def test_complex_flag_over_real_data_fails(tmp_path):
     path = tmp_path / "run.raw"
     write_raw(path, ["time", "v(a)"], [np.arange(4) * 1e-9, np.arange(4.0)], flags="complex")
     with pytest.raises(MeasureError):
