@@ -155,3 +155,29 @@ Tail DAC
 - **Layout.** Magic's licon.9 asks 0.235 um from a pfet's poly contact to p+, more than parts.nfet gives, so the
   DAC's pfets use a 0.24 um bar gap. The unit array's centre was more than 15 um from a tap (LU.2), so tap rows
   run between the unit rows. res_high_po at l=0.5 left a 10 nm sliver of body in Magic, so XRF is l=0.51.
+
+Phase-noise model
+-----------------
+
+Figures in this section come from the model bench with the pair, tail DAC and bank extracted, at typical unless
+the entry names a corner.
+
+- **The command bench's decks stopped on the DAC's folded dummy.** Run by hand, ngspice rejected the 318-finger
+  dummy device of the extracted tail DAC with "could not find a valid modelname", while the same netlist runs in
+  every deck bench. Signoff runs ngspice with a settings file of its own (HSPICE compatibility, one thread), which
+  a command bench inherits through ``SPICE_USERINIT_DIR``. The bench relies on it, and ``make model-sweep`` takes
+  the settings file of its own signoff run for the code runs that it makes outside signoff.
+- **The tail rests far above the plan's 0.3 V.** The mean tail level in the calibrated oscillation is 0.98 V at
+  typical. The tail DAC's noise is therefore taken with its output held at the transient's mean level rather than
+  at a nominal one.
+- **The tank's frequency is low against the transient.** The small-signal tank gives 2.4394 GHz against the
+  transient's 2.4601 GHz (-0.85%), and 1.16% low at slow_cold with the Groszkowski shift. We tried a quasi-static
+  describing function of the tank, 12 AC runs at differential levels V0 cos(theta) weighted by sin^2, which gave
+  2.494 GHz (+1.4%) with the tail free, and 2.438 GHz, no better than small signal, with the tail held at its mean
+  level. Neither is kept. The missing term is the pair's large-signal reactance, and the row stays pending.
+- **Harmonics read low from interpolated samples.** Resampling the tank voltage onto a finer grid before the
+  Fourier sums read a known 1.2 V fundamental 0.05% low, from linear interpolation between 5 ps samples. The sums
+  now run over the simulated samples themselves, with only the two window ends interpolated.
+- **The kit's pair is noisier than the budget.** .noise gives gamma near 1.7 for the 80/0.15 pair and a tail noise
+  at 2 f0 equal to 74 mS of gm_bias, so F is 19 rather than 12. The estimate is -121.4 dBc/Hz, 2.5 dB above the
+  plan's -124 dBc/Hz and still 9 dB inside -112.

@@ -104,13 +104,6 @@ def frequency(osc):
     return f_0(osc) * (1 + groszkowski_shift(osc))
 
 
-# OPTIMUM TAIL CURRENT
-
-def limited_amplitude(tail_current_a, resistance_ohm, v_limit):
-    """V0 = (4 / pi) R I_T while the pair switches as a current source, pegged at the voltage limit above it."""
-    return min(4 / math.pi * resistance_ohm * tail_current_a, v_limit)
-
-
 # PARAMETER FILES
 
 def from_parameters(parameters):

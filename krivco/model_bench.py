@@ -91,7 +91,7 @@ def kit_cells(text, pdk_root):
 
 class Run:
     def __init__(self, folder, header, netlist, vdd, temperature_c, pdk_root):
-        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        self.folder, self.header, self.netlist = (Path(path).resolve() for path in (folder, header, netlist))
         self.vdd, self.temperature, self.pdk_root = vdd, temperature_c + 273.15, pdk_root
         try:
             self.provided = subckt_names(self.netlist.read_text())

@@ -88,7 +88,7 @@ def main(arguments):
     if len(arguments) not in (1, 2):
         raise BenchError("usage: python3 -m krivco.model_sweep RUN_FOLDER [STEP]")
     # The code runs need the simulator settings that signoff gave the model bench
-    settings = Path(arguments[0]) / "typical" / "spice"
+    settings = (Path(arguments[0]) / "typical" / "spice").resolve()
     if not (settings / ".spiceinit").is_file():
         raise BenchError(f"no .spiceinit in {settings}: run the model bench with signoff sim --out first")
     os.environ["SPICE_USERINIT_DIR"] = str(settings)

@@ -67,11 +67,6 @@ def test_no_harmonics_no_shift():
     assert model.groszkowski_shift(plan_oscillator(harmonics={})) == 0.0
 
 
-def test_limited_amplitude_below_and_above_the_limit():
-    assert model.limited_amplitude(2e-3, 130, 1.17) == pytest.approx(4 / math.pi * 0.26)
-    assert model.limited_amplitude(20e-3, 130, 1.17) == 1.17
-
-
 # PARAMETER FILES
 
 def test_parameter_file_runs_on_its_own(tmp_path):

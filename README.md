@@ -73,8 +73,19 @@ Rows of the project's own, from the same run:
 | detector_decisions, wrong over the trip sweep | 0 | 0 | 0 | 0 |
 | detector_gate_low / detector_gate_high at code 31 (V) | at least 0 | 0.070 / 0.082 | 0.055 / 0.065 | 0.089 / 0.105 |
 
-Phase noise, the model's frequency error and the logic rows are not measured yet; `signoff/pending` lists them with
-every other part that is not built and every row that is missed. Power is higher than the first circuit's 15.9 mW
+The phase-noise rows come from the model bench, whose figures are estimates (ngspice has no periodic noise
+analysis). Run: `signoff sim signoff/krivco.toml model` at each corner on the tree of commit b10ada0 (the first step
+of `make model-sweep`). Source: model from extracted-core parameters, rest schematic. doc/model.rst has every
+parameter and the sweeps.
+
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| phase_noise, L(1 MHz) estimate (dBc/Hz) | at most -112 | -121.4 | -121.9 | -121.1 |
+| phase_noise_stretch (dBc/Hz) | at most -118, typical | -121.4 | | |
+| model_frequency, model against transient (%) | within 1 | 0.90 | 1.16 (pending) | 0.11 |
+
+The logic rows are not measured yet; `signoff/pending` lists them with every other part that is not built and
+every row that is missed. Power is higher than the first circuit's 15.9 mW
 because the steering DAC draws its full 16 mA at every code. The after-done stress that misses at fast_hot is an on
 bank switch, whose gate sits at vdd while its drains dip about 30 mV below ground.
 
@@ -141,7 +152,11 @@ failure is on the list in `signoff/pending`.
     make crossings  # outside CI: the blocks' short benches at the crossings of the specification's ranges
     make pictures   # the layout PNGs in doc/, with KLayout's Python ($PYTHON_EXE)
 
-`make startup`, `make tune` and `make comparator` run the other benches at one corner each. The
+    make model      # the phase-noise model bench at typical
+    make model-sweep   # outside CI: the model bench at each corner, then the model over offset and tail code
+
+`make startup`, `make tune` and `make comparator` run the other benches at one corner each. The model also runs
+on its own from a JSON file of parameters (`python3 -m krivco.model params.json`), which each model run writes. The
 Python measurements need numpy, the layout script gdstk, and the tests pytest.
 
 ## Layout of the tree
@@ -152,11 +167,11 @@ Python measurements need numpy, the layout script gdstk, and the tests pytest.
 | layout/ | krivco_core.py, the gdstk script that draws the pair, tail DAC and bank, and plot.py for the pictures |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | rtl/ | krivco_cal, the calibration FSM |
-| benches/ | ngspice decks: startup, cal, tune, tune_high, dac_steps, comparator, detector, fsm and their includes |
-| krivco/ | waveform measurements that the decks' post steps run, and the finger folding of extracted netlists |
+| benches/ | ngspice decks: startup, cal, tune, tune_high, dac_steps, comparator, detector, fsm and their includes; the model bench's decks in benches/model/ |
+| krivco/ | waveform measurements that the decks' post steps run, the phase-noise model and its command bench, and the finger folding of extracted netlists |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
 | tests/ | measurement tests on signals with known answers, bench tests, planted faults |
-| doc/ | design review, design notes, crossings record and layout pictures |
+| doc/ | design review, design notes, phase-noise model record, crossings record and layout pictures |
 
 ## Run time
 
