@@ -177,7 +177,7 @@ Simulation time
   settled frequency, also ends at 250 ns instead of 400 ns and runs 3.9 times faster. Figures at typical, extracted
   core, one `signoff sim` run each on the same machine load, old deck (chgtol 1e-16, 10 ps) against new:
 
-  ============================== ====================== ======================
+  ============================== ====================== ===============
   Figure                         1e-16, 10 ps           1e-14, 7.13 ps
   ============================== ====================== ======================
   cal amplitude per trial (V)    2.2877 / 1.5645 /      2.2873 / 1.5648 /
@@ -199,3 +199,29 @@ Simulation time
   typical sits 0.2 mV above the trip at the strobe, so the new setting fails it and lands on 13, with the amplitude
   error moving from -3.5% to +3.3%. Both are within the 10% of the specification, and the mismatch samples show
   how far the landing moves with a millivolt at the comparator.
+=======
+Phase-noise model
+-----------------
+
+Figures in this section come from the model bench with the pair, tail DAC and bank extracted, at typical unless
+the entry names a corner.
+
+- **The command bench's decks stopped on the DAC's folded dummy.** Run by hand, ngspice rejected the 318-finger
+  dummy device of the extracted tail DAC with "could not find a valid modelname", while the same netlist runs in
+  every deck bench. Signoff runs ngspice with a settings file of its own (HSPICE compatibility, one thread), which
+  a command bench inherits through ``SPICE_USERINIT_DIR``. The bench relies on it, and ``make model-sweep`` takes
+  the settings file of its own signoff run for the code runs that it makes outside signoff.
+- **The tail rests far above the plan's 0.3 V.** The mean tail level in the calibrated oscillation is 0.98 V at
+  typical. The tail DAC's noise is therefore taken with its output held at the transient's mean level rather than
+  at a nominal one.
+- **The tank's frequency is low against the transient.** The small-signal tank gives 2.4394 GHz against the
+  transient's 2.4601 GHz (-0.85%), and 1.16% low at slow_cold with the Groszkowski shift. We tried a quasi-static
+  describing function of the tank, 12 AC runs at differential levels V0 cos(theta) weighted by sin^2, which gave
+  2.494 GHz (+1.4%) with the tail free, and 2.438 GHz, no better than small signal, with the tail held at its mean
+  level. Neither is kept. The missing term is the pair's large-signal reactance, and the row stays pending.
+- **Harmonics read low from interpolated samples.** Resampling the tank voltage onto a finer grid before the
+  Fourier sums read a known 1.2 V fundamental 0.05% low, from linear interpolation between 5 ps samples. The sums
+  now run over the simulated samples themselves, with only the two window ends interpolated.
+- **The kit's pair is noisier than the budget.** .noise gives gamma near 1.7 for the 80/0.15 pair and a tail noise
+  at 2 f0 equal to 74 mS of gm_bias, so F is 19 rather than 12. The estimate is -121.4 dBc/Hz, 2.5 dB above the
+  plan's -124 dBc/Hz and still 9 dB inside -112.
