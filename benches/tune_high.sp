@@ -27,14 +27,15 @@ xcode4 code_source4 0 0 vdd_logic vdd_logic code4 sky130_fd_sc_hd__buf_2
 vstrobe strobe_source 0 0
 xstrobe strobe_source 0 0 vdd_logic vdd_logic cmp_clk sky130_fd_sc_hd__buf_2
 
-* FREQUENCY OVER THE LAST 100 CYCLES
+* FREQUENCY OVER 40 CYCLES FROM 155 NS
+* 40 cycles fit the window down to 0.9 GHz, so a tank far off its band still gives a figure
 .control
 set num_threads=1
 save v(tankp) v(tankn)
 tran 5p 200n 0 5p
 let tank = v(tankp) - v(tankn)
 meas tran t_first when tank=0 rise=1 td=155n
-meas tran t_last when tank=0 rise=101 td=155n
-let f_high_ghz = 100 / (t_last - t_first) * 1e-9
+meas tran t_last when tank=0 rise=41 td=155n
+let f_high_ghz = 40 / (t_last - t_first) * 1e-9
 print f_high_ghz
 .endc

@@ -225,3 +225,8 @@ the entry names a corner.
 - **The kit's pair is noisier than the budget.** .noise gives gamma near 1.7 for the 80/0.15 pair and a tail noise
   at 2 f0 equal to 74 mS of gm_bias, so F is 19 rather than 12. The estimate is -121.4 dBc/Hz, 2.5 dB above the
   plan's -124 dBc/Hz and still 9 dB inside -112.
+- **A coil slip improves the estimate.** With each coil half entered as 2 nH (the planted fault) the model reads
+  -124.9 dBc/Hz against -121.4 dBc/Hz, because the tank's parallel resistance rises with the inductance, so only a
+  frequency row catches it. The fault is aimed at the bank's tune_high bench, one 200 ns run a corner. Its window
+  of 100 cycles from 155 ns could not hold the slower oscillation, and the run gave no figure at all. It now times
+  40 cycles: 1.98 GHz with the slip, and 2.8486 GHz clean at typical (2.849 GHz with 100 cycles).

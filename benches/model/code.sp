@@ -26,7 +26,9 @@ xstrobe strobe_source 0 0 vdd_logic vdd_logic cmp_clk sky130_fd_sc_hd__buf_2
 
 .control
 save v(tankp) v(tankn) v(xdut.tail)
-tran 10p 130n 0 10p
+* Charge tolerance and step ceiling of the cal bench
+option chgtol=1e-14
+tran 10p 130n 0 7.13p
 linearize
 write model_code.raw
 .endc

@@ -16,7 +16,9 @@ vband3 band_source3 0 {vdd*(floor(band/8)%2)}
 .control
 set num_threads=1
 save v(tankp) v(tankn) v(xdut.tail) v(en_source) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 10p 0.76u 0 10p
+* Charge tolerance and step ceiling of the cal bench
+option chgtol=1e-14
+tran 10p 0.76u 0 7.13p
 linearize
 write model_tran.raw
 .endc
