@@ -15,9 +15,10 @@ SUPPLY = {"typical": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
 TUNE_MARGIN_V = 0.2  # vtune runs from 0.2 V to vdd - 0.2 V
 TARGET_SHARE = 0.65
 PICTURE_LIMIT = 150_000  # bytes
-BAND_LINE = re.compile(r"^band (\d+): (\S+) to (\S+) GHz$")
-FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
-TRIAL_LINE = re.compile(r"^trial (\d+): strobe (\S+) ns, amplitude (\S+) V, peak - ref (\S+) mV, (pass|fail), ")
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+BAND_LINE = re.compile(rf"^band (\d+): ({NUMBER}) to ({NUMBER}) GHz$")
+FIGURE_LINE = re.compile(rf"^([a-z0-9_]+) = ({NUMBER})$")
+TRIAL_LINE = re.compile(rf"^trial (\d+): strobe ({NUMBER}) ns, amplitude ({NUMBER}) V, peak - ref ({NUMBER}) mV, (pass|fail), ")
 
 # Rows judged on each bench, and what their figures come from
 SOURCE = {
@@ -32,6 +33,17 @@ SOURCE = {
 
 
 # READING THE RUN
+def read_lines(path):
+    try:
+        return Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+
+
+def matches(path, pattern):
+    return [found for found in (pattern.match(line.strip()) for line in read_lines(path)) if found]
+
+
 def read_values(path):
     """{row: {where: value}} from signoff's values.csv."""
     try:
@@ -55,15 +67,7 @@ def read_values(path):
 
 def read_bands(path):
     """[(f at vtune low, f at vtune high)] in GHz for bands 0 to 15 from a tune post log."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    found = {}
-    for line in lines:
-        match = BAND_LINE.match(line.strip())
-        if match:
-            found[int(match[1])] = (float(match[2]), float(match[3]))
+    found = {int(match[1]): (float(match[2]), float(match[3])) for match in matches(path, BAND_LINE)}
     missing = [band for band in range(16) if band not in found]
     if missing:
         raise MeasureError(f"{path}: no line for band {', '.join(map(str, missing))}")
@@ -77,15 +81,7 @@ def kvco_mhz_per_v(low_ghz, high_ghz, vdd):
 
 def read_figures(path):
     """{name: value} from the 'name = value' lines of a post log."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    figures = {}
-    for line in lines:
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
+    figures = {match[1]: float(match[2]) for match in matches(path, FIGURE_LINE)}
     if not figures:
         raise MeasureError(f"{path}: no figures")
     return figures
@@ -100,15 +96,7 @@ def need_figures(figures, names, path):
 
 def read_trials(path):
     """[(strobe ns, amplitude V, passed)] from a cal post log."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    trials = []
-    for line in lines:
-        match = TRIAL_LINE.match(line.strip())
-        if match:
-            trials.append((float(match[2]), float(match[3]), match[5] == "pass"))
+    trials = [(float(match[2]), float(match[3]), match[5] == "pass") for match in matches(path, TRIAL_LINE)]
     if not trials:
         raise MeasureError(f"{path}: no trial lines")
     return trials
