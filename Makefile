@@ -30,11 +30,13 @@ build/extracted/%.folded.spice: build/gds/%.gds analog/%.spice krivco/fingers.py
 pictures: layout
 	$(PYTHON_EXE) layout/plot.py
 
-# Tables and curves of doc/datasheet.md from the last sign-off run of the whole circuit; RUN names that run
+# Tables and curves of doc/datasheet.md from the last sign-off run of the whole circuit and the last model sweep;
+# RUN and SWEEP_RUN name those runs. Needs matplotlib.
 RUN_FOLDER ?= build/signoff/krivco
 datasheet:
-	test -n "$(RUN)" || { echo 'usage: make datasheet RUN="the run that made the figures"' >&2; exit 1; }
-	python3 -m krivco.datasheet $(RUN_FOLDER) "$(RUN)"
+	test -n "$(RUN)" -a -n "$(SWEEP_RUN)" || \
+	  { echo 'usage: make datasheet RUN="the sign-off run" SWEEP_RUN="the model sweep"' >&2; exit 1; }
+	python3 -m krivco.datasheet $(RUN_FOLDER) "$(RUN)" $(MODEL_SWEEP) "$(SWEEP_RUN)"
 
 cal: rtl extract
 	signoff sim $(CONFIG) cal --corner typical --samples 0 --at edge=0

@@ -1,4 +1,5 @@
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -6,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from krivco import model
 from krivco.measure import MeasureError, cycle_amplitudes, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,6 +104,37 @@ def read_trials(path):
     return trials
 
 
+def read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path} is not JSON: {error}") from None
+
+
+def read_oscillator(folder):
+    """The model's oscillator and its printed figures from one corner's model run folder."""
+    try:
+        osc = model.load(Path(folder) / "model_params.json")
+    except model.ModelError as error:
+        raise MeasureError(str(error)) from None
+    return osc, read_json(Path(folder) / "model_figures.json")
+
+
+def read_code_sweep(path):
+    """(landing code, [(code, estimate at 1 MHz in dBc/Hz, settled)]) from the model sweep's code_sweep.json."""
+    sweep = read_json(path)
+    try:
+        codes = [(int(row["code"]), float(row["pn_1mhz_dbc"]), bool(row["settled"])) for row in sweep["codes"]]
+        landing = int(sweep["landing_code"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{path}: no code, pn_1mhz_dbc or settled in every row, or no landing_code ({error})") from None
+    if not codes:
+        raise MeasureError(f"{path}: no codes")
+    return landing, sorted(codes)
+
+
 # TABLES
 def row_table(rows, limits):
     lines = ["| Row | Limit | Unit | Least | typical | Greatest | Source |", "|---|---|---|---|---|---|---|"]
@@ -160,6 +193,27 @@ def stress_table(run):
     return "\n".join(lines)
 
 
+def model_table(models):
+    names = ["f0_ghz", "q", "r_ohm", "v0_v", "i_tail_ma", "noise_factor", "pn_1mhz_dbc", "f_err_signed_pct"]
+    titles = ["f0 (GHz)", "Q", "R (ohm)", "V0 (V)", "I_T (mA)", "F", "L(1 MHz) (dBc/Hz)", "model - transient (%)"]
+    lines = ["| Corner | Code | " + " | ".join(titles) + " |", "|---|---|" + "---|" * len(titles)]
+    for corner in CORNERS:
+        _, figures = models[corner]
+        values = need_figures(figures, ["landing_code"] + names, f"model figures at {corner}")
+        lines.append(f"| {corner} | {values[0]:.0f} | " + " | ".join(f"{value:.4g}" for value in values[1:]) + " |")
+    return "\n".join(lines)
+
+
+def common_mode_range(run):
+    """Least and greatest buffer output common mode over the calibrated runs at the three corners and band edges."""
+    values = []
+    for corner in CORNERS:
+        for suffix in ("", "_edge_1", "_edge_2"):
+            path = run / "spec" / "cal" / f"{corner}{suffix}" / "post.log"
+            values += need_figures(read_figures(path), ["out_common_v"], path)
+    return min(values), max(values)
+
+
 def read_limits(config_paths):
     """{row: (limit text, bench)} in the order of the configuration files."""
     limits = {}
@@ -175,13 +229,14 @@ def read_limits(config_paths):
     return limits
 
 
-def replace_block(text, name, body):
+def replace_block(text, name, body, inline=False):
     begin, end = f"<!-- {name} begin -->", f"<!-- {name} end -->"
     if text.count(begin) != 1 or text.count(end) != 1:
         raise MeasureError(f"doc/datasheet.md needs exactly one {begin} and one {end}")
     head, rest = text.split(begin)
     _, tail = rest.split(end)
-    return f"{head}{begin}\n{body}\n{end}{tail}"
+    gap = " " if inline else "\n"
+    return f"{head}{begin}{gap}{body}{gap}{end}{tail}"
 
 
 # CURVES
@@ -241,17 +296,62 @@ def plot_calibration(raw_path, trials, vdd, label):
     save(figure, "datasheet_calibration.png")
 
 
+def plot_phase_noise(models, label):
+    import matplotlib.pyplot as plt
+
+    offsets = model.offsets(1e4, 1e7)
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for corner in CORNERS:
+        osc, figures = models[corner]
+        axis.semilogx(offsets, [model.phase_noise(osc, offset) for offset in offsets],
+                      label=f"{corner}, code {figures['landing_code']:.0f}")
+    axis.plot([1e6], [-112], "v", color="tab:red", label="specification, -112 at 1 MHz")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.suptitle(f"Phase-noise estimate of the model (thermal terms only, no flicker corner); {label}", fontsize=8)
+    figure.tight_layout()
+    save(figure, "datasheet_phase_noise.png")
+
+
+def plot_code_sweep(landing, codes, label):
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(7, 4))
+    axis.plot([code for code, _, _ in codes], [pn for _, pn, _ in codes], "o-", markersize=3)
+    unsettled = [(code, pn) for code, pn, settled in codes if not settled]
+    if unsettled:
+        axis.plot(*zip(*unsettled), "x", color="tab:red", label="amplitude still moving")
+        axis.legend(fontsize=8)
+    axis.axvline(landing, color="0.4", linestyle="--")
+    axis.annotate(f"calibrated code {landing}", (landing, axis.get_ylim()[1]), fontsize=8,
+                  xytext=(4, -12), textcoords="offset points")
+    axis.set_xlabel("tail code (fixed, band 8, mid vtune)")
+    axis.set_ylabel("L(1 MHz) (dBc/Hz)")
+    axis.grid(True, linewidth=0.3)
+    figure.suptitle(f"Phase-noise estimate against tail code at typical; {label}", fontsize=8)
+    figure.tight_layout()
+    save(figure, "datasheet_pn_code.png")
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        raise MeasureError('usage: python3 -m krivco.datasheet RUN_FOLDER "RUN LABEL"')
+    if len(arguments) != 4:
+        raise MeasureError('usage: python3 -m krivco.datasheet RUN_FOLDER "RUN LABEL" SWEEP_FOLDER "SWEEP LABEL"')
     run, label = Path(arguments[0]), arguments[1]
+    sweep_folder, sweep_label = Path(arguments[2]), arguments[3]
     rows = read_values(run / "spec" / "values.csv")
     limits = read_limits([ROOT / "signoff" / "krivco.limits.toml", ROOT / "signoff" / "krivco.toml"])
     bands = {corner: read_bands(run / "spec" / "tune" / corner / "post.log") for corner in CORNERS}
     trials = read_trials(run / "spec" / "cal" / "typical" / "post.log")
+    models = {corner: read_oscillator(run / "spec" / "model" / corner) for corner in CORNERS}
+    landing, codes = read_code_sweep(sweep_folder / "code_sweep.json")
+    common = common_mode_range(run)
 
     plot_tuning(bands, label)
     plot_calibration(run / "spec" / "cal" / "typical" / "cal.raw", trials, SUPPLY["typical"], label)
+    plot_phase_noise(models, label)
+    plot_code_sweep(landing, codes, sweep_label)
 
     sheet = DOC / "datasheet.md"
     text = sheet.read_text()
@@ -261,6 +361,9 @@ def main(arguments):
     text = replace_block(text, "calibration", f"{stamp}\n\n{calibration_table(run)}\n\n"
                          "Largest voltage across a thin-oxide device in steady trial 0 (code 31):\n\n"
                          f"{stress_table(run)}")
+    text = replace_block(text, "model", f"{stamp}\n\n{model_table(models)}")
+    text = replace_block(text, "common", f"{common[0]:.2f} to {common[1]:.2f} V over the corners and band edges "
+                         f"({label})", inline=True)
     sheet.write_text(text)
 
 

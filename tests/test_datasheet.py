@@ -1,7 +1,7 @@
 import pytest
 
-from krivco.datasheet import (kvco_mhz_per_v, read_bands, read_figures, read_trials, read_values, row_table,
-                              stress_table)
+from krivco.datasheet import (common_mode_range, kvco_mhz_per_v, model_table, read_bands, read_code_sweep,
+                              read_figures, read_trials, read_values, replace_block, row_table, stress_table)
 from krivco.measure import MeasureError
 
 BANDS = "\n".join(f"band {band}: {2.7 - 0.03 * band:.4f} to {2.8 - 0.03 * band:.4f} GHz" for band in range(16))
@@ -71,3 +71,51 @@ def test_stress_names_the_worst_device(tmp_path, pair, bank):
     table = stress_table(tmp_path)
     worst = "pair vds" if pair > bank else "bank vdg"
     assert f"| band 8 | 2.39 V ({worst}) |" in table
+
+
+def test_code_sweep_sorted_and_garbled(tmp_path):
+    sweep = tmp_path / "code_sweep.json"
+    sweep.write_text('{"landing_code": 13, "codes": [{"code": 8, "pn_1mhz_dbc": -119.2, "settled": true},'
+                     ' {"code": 6, "pn_1mhz_dbc": -117.4, "settled": false}]}')
+    assert read_code_sweep(sweep) == (13, [(6, -117.4, False), (8, -119.2, True)])
+    sweep.write_text('{"landing_code": 13, "codes": [{"code": 8, "settled": true}]}')
+    with pytest.raises(MeasureError, match="pn_1mhz_dbc"):
+        read_code_sweep(sweep)
+    sweep.write_text('{"landing_code": 13, "codes": []}')
+    with pytest.raises(MeasureError, match="no codes"):
+        read_code_sweep(sweep)
+    sweep.write_text("landing code 13")
+    with pytest.raises(MeasureError, match="not JSON"):
+        read_code_sweep(sweep)
+
+
+@pytest.mark.parametrize("low, high", [(1.31, 1.66), (1.66, 1.31)])
+def test_common_mode_range_over_every_cal_run(tmp_path, low, high):
+    for corner in ("typical", "slow_cold", "fast_hot"):
+        for suffix in ("", "_edge_1", "_edge_2"):
+            path = tmp_path / "spec" / "cal" / f"{corner}{suffix}"
+            path.mkdir(parents=True)
+            value = {"slow_cold_edge_2": low, "fast_hot": high}.get(f"{corner}{suffix}", 1.45)
+            (path / "post.log").write_text(f"out_common_v = {value}\n")
+    assert common_mode_range(tmp_path) == (1.31, 1.66)
+    (tmp_path / "spec" / "cal" / "typical_edge_1" / "post.log").write_text("out_swing_v = 0.66\n")
+    with pytest.raises(MeasureError, match="out_common_v"):
+        common_mode_range(tmp_path)
+
+
+def test_model_table_signs_and_missing_figure():
+    figures = {"landing_code": 13, "f0_ghz": 2.439, "q": 8.33, "r_ohm": 130.4, "v0_v": 1.197, "i_tail_ma": 6.67,
+               "noise_factor": 20.3, "pn_1mhz_dbc": -121.83, "f_err_signed_pct": -0.758}
+    table = model_table({corner: (None, figures) for corner in ("typical", "slow_cold", "fast_hot")})
+    assert "| typical | 13 | 2.439 | 8.33 | 130.4 | 1.197 | 6.67 | 20.3 | -121.8 | -0.758 |" in table
+    del figures["q"]
+    with pytest.raises(MeasureError, match="no q"):
+        model_table({corner: (None, figures) for corner in ("typical", "slow_cold", "fast_hot")})
+
+
+def test_inline_block():
+    text = "| common | <!-- common begin --> old <!-- common end --> |"
+    assert replace_block(text, "common", "1.31 to 1.66 V", inline=True) == \
+        "| common | <!-- common begin --> 1.31 to 1.66 V <!-- common end --> |"
+    with pytest.raises(MeasureError):
+        replace_block("no markers", "common", "x", inline=True)

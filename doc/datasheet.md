@@ -71,7 +71,7 @@ The calibration logic is the SystemVerilog module `krivco_cal`:
 | floor code | 6 (the lowest code shown to start band 15 at ss, 1.62 V, -20 C) |
 | clk | 40 MHz, running from en until done |
 | Buffer load | a divider input stage (nfet_01v8 pair of 4/0.15 um a side, 0.5 mA tail, resistor loads) and 20 fF of wire a side |
-| Buffer output common mode | see the calibration table below |
+| Buffer output common mode | <!-- common begin --> <!-- common end --> |
 
 Each enable runs one calibration. Code 31 is applied for the 50 ns of the enable synchroniser and the 100 ns of trial
 0, during which the tank is voltage-limited and the thin-oxide devices see more than their 1.98 V rating (table
@@ -104,6 +104,25 @@ bench (calibrated at band 8, then every band at the low and then the high end of
 
 <!-- calibration begin -->
 <!-- calibration end -->
+
+### Phase noise
+
+The phase noise is an estimate of the model, not a simulation: ngspice has no periodic noise analysis. The model is
+Leeson's form with Rael and Abidi's three thermal noise terms (the tank's resistance, the switching pair and the
+tail's noise near twice the carrier), and Groszkowski's shift for its frequency. Its tank, pair and tail parameters
+come, at each corner, from AC, noise and transient runs of the extracted pair, tail DAC and bank at the code that
+calibration reaches there. It holds no flicker noise, so its curve falls 20 dB a decade at every offset and says
+nothing below the flicker corner. The last column is the model's frequency against the transient's.
+
+<!-- model begin -->
+<!-- model end -->
+
+![Phase noise against offset](datasheet_phase_noise.png)
+
+Against tail code, at typical with the tank, gamma and harmonics of the calibrated code, each code a transient and
+a noise run of its own (the model sweep, outside CI):
+
+![Phase noise against tail code](datasheet_pn_code.png)
 
 ## Layout
 
