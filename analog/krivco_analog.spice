@@ -3,7 +3,7 @@
 * CORE
 xpair tankp tankn tail vss krivco_pair
 xdac vdd vss iref en code0 code1 code2 code3 code4 tail krivco_tail_dac
-xbank tankp tankn band0 band1 band2 band3 v60 vss krivco_bank
+xbank tankp tankn band0 band1 band2 band3 v60 v04 vss krivco_bank
 xvaractor tankp tankn vtune vvar vss krivco_varactor
 
 * FIXED TANK CAPACITANCE
@@ -12,7 +12,7 @@ xfixedp tankp vss sky130_fd_pr__cap_mim_m3_1 w=35.06 l=35.06
 xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=35.06 l=35.06
 
 * AMPLITUDE DETECTION
-xdivider vdd vss v50 v60 v70 vtrip krivco_divider
+xdivider vdd vss v04 v50 v60 v70 vtrip krivco_divider
 xdetector vdd vss en iref v50 vtrip tankp tankn peak ref krivco_peak_detector
 xcomparator vdd vss cmp_clk peak ref cmp krivco_comparator
 
@@ -42,6 +42,7 @@ cwire_band2 band2 vss 10f
 cwire_band3 band3 vss 10f
 cwire_vtune vtune vss 20f
 cwire_vvar vvar vss 20f
+cwire_v04 v04 vss 20f
 cwire_v50 v50 vss 20f
 cwire_v60 v60 vss 20f
 cwire_v70 v70 vss 20f

@@ -1,4 +1,7 @@
-.subckt krivco_bank tankp tankn band0 band1 band2 band3 v60 vss
+.subckt krivco_bank tankp tankn band0 band1 band2 band3 v60 v04 vss
+* An off bit's plates rest at v60, which keeps its switch off through the swing. An on bit's plates rest at v04
+* (0.04 vdd) rather than vss: the tank's common mode carries them about 30 mV below their rest, and from vss that
+* put 2.01 V gate to plate on the on switch at 1.98 V
 * BIT 0
 * 7.75 um unit of 0.125 pF, seen by the tune bench as a step of 0.112 to 0.117 pF a band because the off switch's
 * junction stays in series
@@ -9,7 +12,7 @@ XS0 dp0 band0 dn0 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=4 ad=2.1 as=3.188 p
 XRP0 dp0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XRN0 dn0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XIP0 bias0 band0 v60 v60 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XIN0 bias0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XIN0 bias0 band0 v04 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 
 * BIT 1
 XCP1A tankp dp1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
@@ -20,7 +23,7 @@ XS1 dp1 band1 dn1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=8 ad=4.2 as=5.288 p
 XRP1 dp1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XRN1 dn1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XIP1 bias1 band1 v60 v60 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XIN1 bias1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XIN1 bias1 band1 v04 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 
 * BIT 2
 XCP2A tankp dp2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
@@ -35,7 +38,7 @@ XS2 dp2 band2 dn2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=16 ad=8.4 as=9.488 
 XRP2 dp2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XRN2 dn2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XIP2 bias2 band2 v60 v60 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XIN2 bias2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XIN2 bias2 band2 v04 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 
 * BIT 3
 XCP3A tankp dp3 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
@@ -58,5 +61,5 @@ XS3 dp3 band3 dn3 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=32 ad=16.8 as=17.8
 XRP3 dp3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XRN3 dn3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XIP3 bias3 band3 v60 v60 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XIN3 bias3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XIN3 bias3 band3 v04 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 .ends krivco_bank

@@ -103,9 +103,14 @@ Repairs of the first circuit
   1.25 V on the PMOS inputs at ss, 1.98 V and -20 C, where the comparator took 7.7 ns. The bench now takes its
   common mode from a copy of the detector's replica (two 7/1 followers on 30 uA from 0.67 vdd), 0.29 to 0.56 V
   over the corners and crossings, and the comparator resolves in 0.34 to 0.80 ns.
-- **An on bank switch sees the supply plus its drain's dip.** After calibration an on switch holds its gate at vdd
-  while its drains swing about 30 mV below ground with the tank's common mode, so its gate to drain reaches
-  2.01 V at a 1.98 V supply. The off switches stay below 1.81 V. The case is listed in pending.
+- **An on bank switch saw the supply plus its plates' dip.** After calibration an on switch holds its gate at vdd
+  while its plates, resting at vss through the off-bias resistors, swing about 30 mV below ground with the tank's
+  common mode, so its gate to plate reached 2.01 V at a 1.98 V supply (CI run of bf00a87, fast_hot, band 8 and
+  band 15). A wider switch does not help, since it shorts only the difference of the two plates. The inverters that
+  bias the plates now pull an on bit's plates to a divider tap at 0.04 vdd (v04) instead of vss, which costs 4% of
+  the on switch's gate drive. Cal bench at fast_hot, extracted core with the redrawn bank: 1.932 V at band 8 and
+  1.931 V at band 15, plates no lower than +50 mV; the amplitude error moved from +1.38% to +1.05% and pushing
+  from 1.15 to 1.30 MHz/V, on the same landing code 13. The off switches stay below 1.81 V.
 - **Cal and tune did not get twice as fast.** A 10 ps step ceiling (from 5 ps) and a cal run of 0.96 us (from
   1.15 us, since trial 0 is now 100 ns) cut the cal bench's CPU time by a factor of 1.2 and left tune's unchanged,
   because with a charge tolerance of 1e-16 the solver's own steps near 6 ps set the pace. Relaxing the tolerance
@@ -177,7 +182,7 @@ Simulation time
   settled frequency, also ends at 250 ns instead of 400 ns and runs 3.9 times faster. Figures at typical, extracted
   core, one `signoff sim` run each on the same machine load, old deck (chgtol 1e-16, 10 ps) against new:
 
-  ============================== ====================== ===============
+  ============================== ====================== ======================
   Figure                         1e-16, 10 ps           1e-14, 7.13 ps
   ============================== ====================== ======================
   cal amplitude per trial (V)    2.2877 / 1.5645 /      2.2873 / 1.5648 /
@@ -199,7 +204,7 @@ Simulation time
   typical sits 0.2 mV above the trip at the strobe, so the new setting fails it and lands on 13, with the amplitude
   error moving from -3.5% to +3.3%. Both are within the 10% of the specification, and the mismatch samples show
   how far the landing moves with a millivolt at the comparator.
-=======
+
 Phase-noise model
 -----------------
 

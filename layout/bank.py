@@ -55,6 +55,8 @@ BAND_JOG_Y = {3: -10.0, 2: -11.0, 0: -11.0, 1: -10.0}
 V60_Y = -39.6  # n-tap rail
 PMOS_Y = -41.3
 NMOS_Y = -44.3
+V04_Y = NMOS_Y - 0.5  # met1 line of the inverters' NMOS sources, 0.35 um from the ring and the drains
+V04_WIDTH = 0.3
 GATE_STACK = 0.6  # band stack left of the inverter's gate
 PMOS_BAR_GAP = 0.25
 
@@ -261,11 +263,11 @@ def _via1(cell, x0, y0, x1, y1):
 
 
 def _inverter(cell, bit):
-    """bias = not band, from v60 to vss; the PMOS sits in the shared n-well over the NMOS."""
+    """bias = not band, from v60 to v04; the PMOS sits in the shared n-well over the NMOS."""
     centre = INVERTER_X[bit]
     x = centre - (2 * 0.285 + LENGTH) / 2
     pmos, (px0, py0, px1, _) = _pfet(cell, x, PMOS_Y, 1.0, LENGTH, ["v60", "bias"], ["band"])
-    nmos = nfet(cell, x, NMOS_Y, 1.0, LENGTH, ["vss", "bias"], ["band"], top={"band"})
+    nmos = nfet(cell, x, NMOS_Y, 1.0, LENGTH, ["v04", "bias"], ["band"], top={"band"})
     (_, source), (_, drain) = pmos["strips"]
 
     # GATE
@@ -328,7 +330,12 @@ def draw(library):
              jog + BAND_WIDTH / 2)
         rect(cell, "met4", stack_x - BAND_WIDTH / 2, ring_bottom, stack_x + BAND_WIDTH / 2, jog + BAND_WIDTH / 2)
         label(cell, "met4", f"band{bit}", stack_x, ring_bottom + TAP / 2)
-        rect(cell, "met1", source - 0.13, ring_bottom + TAP - 0.05, source + 0.13, NMOS_Y + 0.5)
+        rect(cell, "met1", source - 0.13, V04_Y - V04_WIDTH / 2, source + 0.13, NMOS_Y + 0.5)
+
+    # ON-STATE REST LEVEL
+    # One met1 line under the inverters takes their NMOS sources to v04, in the gap above the substrate ring
+    ends = [INVERTER_X[bit] - (2 * 0.285 + LENGTH) / 2 for bit in FINGERS]
+    rect(cell, "met1", min(ends) - 0.3, V04_Y - V04_WIDTH / 2, max(ends) + 0.5, V04_Y + V04_WIDTH / 2)
 
     # SUBSTRATE RING
     left = outer - PLATE - 1.2 - TAP
@@ -338,6 +345,7 @@ def draw(library):
     label(cell, "met4", "tankp", -INNER - UNIT / 2, ring_top + TAP / 2)
     label(cell, "met4", "tankn", INNER + UNIT / 2, ring_top + TAP / 2)
     label(cell, "met1", "v60", 0, V60_Y)
+    label(cell, "met1", "v04", 0, V04_Y)
     label(cell, "met1", "vss", 0, ring_bottom + TAP / 2)
     return cell
 
