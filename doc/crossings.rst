@@ -159,6 +159,12 @@ The miss is an on bank switch in band 15 at a 1.98 V supply: its gate sits at vd
 below ground with the tank's common mode. Every off switch, the pair, the varactor, the buffer and the detector
 stay within 1.98 V after calibration.
 
+The on bits' plates now rest at a divider tap of 0.04 vdd instead of vss (design notes, section "Repairs of the
+first circuit"). We reran only the missed case, ``signoff sim crossings/krivco_crossings.toml cal --corner
+slow_cold_high_supply --samples 0 --at edge=2``, on the tree of commit c174d68 with the redrawn bank extracted:
+stress after done 1.931 V (met), landing code 18, amplitude error -3.60%, pushing 2.6 MHz/V, swing at the divider
+0.868 V, cal_time 530 ns. The other cases of the table were not rerun after this change.
+
 First run and what it changed
 -----------------------------
 
