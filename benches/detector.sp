@@ -30,7 +30,7 @@ rtp tpsrc tankp 10
 rtn tnsrc tankn 10
 
 * DUT
-xdiv vdd 0 v50 v60 v70 vtrip krivco_divider
+xdiv vdd 0 v04 v50 v60 v70 vtrip krivco_divider
 xdet vdd 0 en nbias v50 vtrip tankp tankn peak ref krivco_peak_detector
 
 * COMPARATOR LOAD

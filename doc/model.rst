@@ -76,8 +76,8 @@ Results at the corners
 
 Run: ``make model-sweep`` on the tree of commit c174d68, whose first step runs ``signoff sim signoff/krivco.toml
 model --corner CORNER`` at each corner side by side. Source: model estimates from extracted-core parameters, the
-rest of the circuit from its schematic. The whole target, the three corner runs and the code sweep below, took
-about 19 minutes of wall time beside one other simulation; the runs' CPU times were not recorded. The CI run in the
+rest of the circuit from its schematic. The whole target took about 10 minutes of wall time beside one other
+simulation: 4 for the three corner runs and 6 for the code sweep below. The runs' CPU times were not recorded. The CI run in the
 README gives the same rows from signoff's own run of the bench.
 
 .. list-table::

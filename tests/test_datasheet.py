@@ -4,6 +4,13 @@ from krivco.datasheet import (common_mode_range, kvco_mhz_per_v, model_table, re
                               read_figures, read_trials, read_values, replace_block, row_table, stress_table)
 from krivco.measure import MeasureError
 
+def refuses(path, text, reader, match):
+    """The reader stops on this file text with a message that matches."""
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=match):
+        reader(path)
+
+
 BANDS = "\n".join(f"band {band}: {2.7 - 0.03 * band:.4f} to {2.8 - 0.03 * band:.4f} GHz" for band in range(16))
 
 
@@ -33,12 +40,8 @@ def test_values_need_numbers(tmp_path):
     table.write_text("row,where,value,unit,netlist\namplitude,typical,-3.5,%,schematic\n"
                      "amplitude,fast_hot,1.3,%,schematic\n")
     assert read_values(table) == {"amplitude": {"typical": -3.5, "fast_hot": 1.3}}
-    table.write_text("row,where,value,unit,netlist\namplitude,typical,,%,schematic\n")
-    with pytest.raises(MeasureError, match="no number"):
-        read_values(table)
-    table.write_text("row,value\namplitude,1\n")
-    with pytest.raises(MeasureError, match="columns"):
-        read_values(table)
+    refuses(table, "row,where,value,unit,netlist\namplitude,typical,,%,schematic\n", read_values, "no number")
+    refuses(table, "row,value\namplitude,1\n", read_values, "columns")
 
 
 def test_row_table_spread_and_missing_row():
@@ -78,15 +81,9 @@ def test_code_sweep_sorted_and_garbled(tmp_path):
     sweep.write_text('{"landing_code": 13, "codes": [{"code": 8, "pn_1mhz_dbc": -119.2, "settled": true},'
                      ' {"code": 6, "pn_1mhz_dbc": -117.4, "settled": false}]}')
     assert read_code_sweep(sweep) == (13, [(6, -117.4, False), (8, -119.2, True)])
-    sweep.write_text('{"landing_code": 13, "codes": [{"code": 8, "settled": true}]}')
-    with pytest.raises(MeasureError, match="pn_1mhz_dbc"):
-        read_code_sweep(sweep)
-    sweep.write_text('{"landing_code": 13, "codes": []}')
-    with pytest.raises(MeasureError, match="no codes"):
-        read_code_sweep(sweep)
-    sweep.write_text("landing code 13")
-    with pytest.raises(MeasureError, match="not JSON"):
-        read_code_sweep(sweep)
+    refuses(sweep, '{"landing_code": 13, "codes": [{"code": 8, "settled": true}]}', read_code_sweep, "pn_1mhz_dbc")
+    refuses(sweep, '{"landing_code": 13, "codes": []}', read_code_sweep, "no codes")
+    refuses(sweep, "landing code 13", read_code_sweep, "not JSON")
 
 
 @pytest.mark.parametrize("low, high", [(1.31, 1.66), (1.66, 1.31)])
