@@ -110,7 +110,9 @@ Repairs of the first circuit
   bias the plates now pull an on bit's plates to a divider tap at 0.04 vdd (v04) instead of vss, which costs 4% of
   the on switch's gate drive. Cal bench at fast_hot, extracted core with the redrawn bank: 1.932 V at band 8 and
   1.931 V at band 15, plates no lower than +50 mV; the amplitude error moved from +1.38% to +1.05% and pushing
-  from 1.15 to 1.30 MHz/V, on the same landing code 13. The off switches stay below 1.81 V.
+  from 1.15 to 1.30 MHz/V, on the same landing code 13. The off switches stay below 1.81 V. The detector bench,
+  which places the divider itself, still had the old port list in the first CI run after the change (a59dd8a) and
+  gave no figures; it now takes the new tap as well.
 - **Cal and tune did not get twice as fast.** A 10 ps step ceiling (from 5 ps) and a cal run of 0.96 us (from
   1.15 us, since trial 0 is now 100 ns) cut the cal bench's CPU time by a factor of 1.2 and left tune's unchanged,
   because with a charge tolerance of 1e-16 the solver's own steps near 6 ps set the pace. Relaxing the tolerance

@@ -136,18 +136,25 @@ def read_code_sweep(path):
 
 
 # TABLES
+def misses(values, low, high):
+    """The values outside [low, high]; a missing bound is no bound."""
+    return [value for value in values if (low is not None and value < low) or (high is not None and value > high)]
+
+
 def row_table(rows, limits):
-    lines = ["| Row | Limit | Unit | Least | typical | Greatest | Source |", "|---|---|---|---|---|---|---|"]
-    for name, (limit, bench, unit) in limits.items():
+    lines = ["| Row | Limit | Unit | Least | typical | Greatest | Met | Source |", "|---|---|---|---|---|---|---|---|"]
+    for name, (limit, bench, unit, low, high) in limits.items():
         values = rows.get(name)
         if not values:
-            lines.append(f"| {name} | {limit} | {unit} | not measured | | | {SOURCE.get(bench, bench)} |")
+            lines.append(f"| {name} | {limit} | {unit} | not measured | | | no | {SOURCE.get(bench, bench)} |")
             continue
         numbers = list(values.values())
         typical = [value for where, value in values.items() if where.split()[0] == "typical"]
         shown = f"{typical[0]:.4g}" if len(typical) == 1 else f"{min(typical):.4g} to {max(typical):.4g}" if typical else ""
+        missed = misses(numbers, low, high)
+        met = "yes" if not missed else f"no, {len(missed)} of {len(numbers)} runs"
         lines.append(f"| {name} | {limit} | {unit} | {min(numbers):.4g} | {shown} | "
-                     f"{max(numbers):.4g} | {SOURCE.get(bench, bench)} |")
+                     f"{max(numbers):.4g} | {met} | {SOURCE.get(bench, bench)} |")
     return "\n".join(lines)
 
 
@@ -215,7 +222,7 @@ def common_mode_range(run):
 
 
 def read_limits(config_paths):
-    """{row: (limit text, bench)} in the order of the configuration files."""
+    """{row: (limit text, bench, unit, least, greatest)} in the order of the configuration files."""
     limits = {}
     for path in config_paths:
         data = tomllib.loads(Path(path).read_text())
@@ -225,7 +232,8 @@ def read_limits(config_paths):
                 parts.append(f"at least {spec['min']:g}")
             if "max" in spec:
                 parts.append(f"at most {spec['max']:g}")
-            limits[spec["name"]] = (", ".join(parts), spec["figure"].split(".")[0], spec.get("unit", ""))
+            limits[spec["name"]] = (", ".join(parts), spec["figure"].split(".")[0], spec.get("unit", ""),
+                                    spec.get("min"), spec.get("max"))
     return limits
 
 

@@ -44,11 +44,17 @@ def test_values_need_numbers(tmp_path):
     refuses(table, "row,value\namplitude,1\n", read_values, "columns")
 
 
-def test_row_table_spread_and_missing_row():
-    limits = {"amplitude": ("at least -10, at most 10", "cal", "%"), "phase_noise": ("at most -112", "model", "dBc/Hz")}
-    table = row_table({"amplitude": {"typical": -3.5, "slow_cold": -4.3, "fast_hot": 1.3}}, limits)
-    assert "| amplitude | at least -10, at most 10 | % | -4.3 | -3.5 | 1.3 | extracted core |" in table
-    assert "| phase_noise | at most -112 | dBc/Hz | not measured |" in table
+@pytest.mark.parametrize("slow, fast", [(-4.3, 11.3), (11.3, -4.3)])
+def test_row_table_spread_miss_and_missing_row(slow, fast):
+    limits = {"amplitude": ("at least -10, at most 10", "cal", "%", -10, 10),
+              "phase_noise": ("at most -112", "model", "dBc/Hz", None, -112)}
+    table = row_table({"amplitude": {"typical": -3.5, "slow_cold": slow, "fast_hot": fast}}, limits)
+    assert "| amplitude | at least -10, at most 10 | % | -4.3 | -3.5 | 11.3 | no, 1 of 3 runs | extracted core |" in table
+    assert "| phase_noise | at most -112 | dBc/Hz | not measured | | | no | model" in table
+    table = row_table({"phase_noise": {"typical": -121.8, "slow_cold": -122.3}}, limits)
+    assert "| phase_noise | at most -112 | dBc/Hz | -122.3 | -121.8 | -121.8 | yes |" in table
+    table = row_table({"phase_noise": {"typical": -111.0}}, limits)
+    assert "| -111 | -111 | -111 | no, 1 of 1 runs |" in table
 
 
 def test_trials_and_garbled_log(tmp_path):

@@ -41,79 +41,82 @@ The pair, tail DAC and bank are drawn by `layout/krivco_core.py` (`make layout`,
 
 Every figure below comes from the whole circuit with the pair, tail DAC and bank drawn and extracted (Magic,
 capacitance only, fingers folded into one device each) and every other block from its schematic with junction
-areas and estimated wire loads. The table's column names the corner.
+areas and estimated wire loads. The phase-noise rows come from the model, whose parameters come from the same
+circuit, and the logic rows from the RTL in Icarus and the routed FSM in OpenROAD. signoff's own table marks the
+circuit's rows "on the schematic", because the level above, krivco_analog, is a schematic; its run report lists
+the three folded extractions as the netlists of the pair, tail DAC and bank. The table's column names the corner.
+The [datasheet](doc/datasheet.md) gives the same run's figures with the band table and curves.
 
-Run: `bash .ci/run` on a clean clone of commit d9004b4 with shared/ beside it, 2026-12-24 (CI's command;
-these rows from `signoff run signoff/krivco.toml`). Source: extracted core, rest schematic.
+Run: `bash .ci/run` on a clean clone of commit ba0f100 with shared/ beside it, 2026-12-24 (CI's command; these
+rows from `signoff run signoff/krivco.toml`). Source: extracted core, rest schematic.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| tune_low, f at band 15 and vtune 0.2 V (GHz) | at most 2.40 | 2.215 | 2.098 | 2.334 |
-| tune_high, f at band 0 and vtune vdd - 0.2 V (GHz) | at least 2.60 | 2.799 | 2.680 | 2.919 |
-| tune_overlap, least overlap of adjacent bands (MHz) | at least 0 | 40.1 | 33.8 | 46.7 |
+| tune_low, f at band 15 and vtune 0.2 V (GHz) | at most 2.40 | 2.216 | 2.099 | 2.335 |
+| tune_high, f at band 0 and vtune vdd - 0.2 V (GHz) | at least 2.60 | 2.794 | 2.675 | 2.918 |
+| tune_overlap, least overlap of adjacent bands (MHz) | at least 0 | 40.3 | 34.0 | 46.7 |
 | startup, enable to 90% of final amplitude at code 31 (ns) | at most 200 | | 6.65 | |
-| cal_time, enable to done (ns) | at most 1000 | 530 | 530 | 630 |
-| amplitude, error against 0.65 vdd at band 8 (%) | within 10 | -3.5 | -4.3 | +1.3 |
-| amplitude_mismatch, ten fixed-seed samples (%) | within 10 | -0.9 to +4.0 | | |
-| pushing (MHz/V) | at most 60 | 6.9 | 2.1 | 0.2 |
+| cal_time, enable to done (ns) | at most 1000 | 630 | 630 | 630 |
+| amplitude, error against 0.65 vdd at band 8 (%) | within 10 | +2.8 | +2.3 | +1.0 |
+| amplitude_mismatch, ten fixed-seed samples (%) | within 10 | -1.5 to +3.4 | | |
+| pushing (MHz/V) | at most 60 | 2.1 | 2.1 | 1.3 |
 | power after calibration (mW) | at most 44 | 32.4 | | |
-| function_typical, output frequency at band 8 (GHz) | 2.40 to 2.60 | 2.460 | | |
-| function, differential swing at the divider (V) | at least 0.40 | 0.717 | 0.670 | 0.656 |
-| landing code at band 8 | | 12 | 12 | 13 |
+| function_typical, output frequency at band 8 (GHz) | 2.40 to 2.60 | 2.457 | | |
+| function, differential swing at the divider (V) | at least 0.40 | 0.734 | 0.693 | 0.655 |
+| phase_noise, L(1 MHz) model estimate (dBc/Hz) | at most -112 | -121.8 | -122.3 | -121.1 |
+| phase_noise_stretch, model estimate (dBc/Hz) | at most -118, typical | -121.8 | | |
+| landing code at band 8 | | 13 | 13 | 13 |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| amplitude_band_edges, band 0 / band 15 (%) | within 10 | -1.1 / +1.8 | +2.4 / 0.0 | +3.1 / +0.8 |
-| pushing_band_edges, band 0 / band 15 (MHz/V) | at most 60 | 23.5 / 4.9 | 6.4 / 3.8 | 6.5 / 0.5 |
+| amplitude_band_edges, band 0 / band 15 (%) | within 10 | -1.1 / +1.1 | +2.3 / -1.1 | +3.0 / +0.4 |
+| pushing_band_edges, band 0 / band 15 (MHz/V) | at most 60 | 9.4 / 2.9 | 11.7 / 4.0 | 6.3 / 1.5 |
 | startup_floor_band_15, code 6 (ns) | at most 200 | | 16.9 | |
-| device_stress_after_done, band 8 (V) | at most 1.98 | 1.83 | 1.65 | 2.01 (pending) |
-| device_stress_after_done_band_edges, band 0 / band 15 (V) | at most 1.98 | 1.58 / 1.83 | 1.44 / 1.65 | 1.76 / 2.01 (pending) |
+| device_stress_after_done, band 8 (V) | at most 1.98 | 1.76 | 1.59 | 1.93 |
+| device_stress_after_done_band_edges, band 0 / band 15 (V) | at most 1.98 | 1.58 / 1.76 | 1.44 / 1.58 | 1.76 / 1.93 |
 | detector_decisions, wrong over the trip sweep | 0 | 0 | 0 | 0 |
 | detector_gate_low / detector_gate_high at code 31 (V) | at least 0 | 0.070 / 0.082 | 0.055 / 0.065 | 0.089 / 0.105 |
+| model_frequency, model against transient (%) | within 1 | 0.77 | 1.14 (pending) | 0.12 |
+| logic_bench, failed checks over 375 calibrations | 0 | 0 | | |
+| logic_reset, unknown output bits after reset | 0 | 0 | | |
+| logic_setup, worst setup slack, slow library corner (ns) | at least 0 | 13.47 | | |
+| logic_hold, worst hold slack, fast library corner (ns) | at least 0 | 0.098 | | |
+| logic_routed, violations after detailed routing | 0 | 0 | | |
 
-The phase-noise rows come from the model bench, whose figures are estimates (ngspice has no periodic noise
-analysis). Run: `signoff sim signoff/krivco.toml model` at each corner on the tree of commit b10ada0 (the first step
-of `make model-sweep`). Source: model from extracted-core parameters, rest schematic. doc/model.rst has every
-parameter and the sweeps.
+The logic rows are command benches with no corners: the logic bench and reset test run in Icarus, and the flow
+times the routed FSM with the kit's ss, 1.60 V, 100 C and ff, 1.95 V, -40 C libraries and a 5% derate itself.
+The phase noise is an estimate, since ngspice has no periodic noise analysis; doc/model.rst has every parameter
+of the model and its sweeps over offset and tail code.
 
-| Row | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| phase_noise, L(1 MHz) estimate (dBc/Hz) | at most -112 | -121.4 | -121.9 | -121.1 |
-| phase_noise_stretch (dBc/Hz) | at most -118, typical | -121.4 | | |
-| model_frequency, model against transient (%) | within 1 | 0.90 | 1.16 (pending) | 0.11 |
+`signoff/pending` lists every row that is missed and every part that is not built. The model's frequency is
+1.14% below the transient at slow_cold, because the small-signal tank has no term for the pair's large-signal
+reactance; three ways of computing it are recorded in doc/attempts/. Power is higher than the first circuit's
+15.9 mW because the steering DAC draws its full 16 mA at every code.
 
-`signoff/pending` lists every row that is missed and every part that is not built. Power is higher than the first circuit's 15.9 mW
-because the steering DAC draws its full 16 mA at every code. The after-done stress that misses at fast_hot is an on
-bank switch, whose gate sits at vdd while its drains dip about 30 mV below ground.
-
-In steady trial 0 (code 31, 100 ns per enable) the largest device voltage is the pair's drain to source: 2.39,
-2.23 and 2.53 V at band 8 (typical, slow_cold, fast_hot), 2.89, 2.73 and 3.00 V at band 0, and 2.14, 1.98 and
-2.30 V at band 15 (cal bench, same run). This is an operating limit of the IP, listed as code31-stress.
-
-The calibration logic's rows are not in the CI run above. One run of each command bench (`make logic`, `make flow`)
-gave:
-
-| Row | Limit | Figure |
-|---|---|---|
-| logic_bench, failed checks of the self-checking bench (375 calibrations) | 0 | 0 |
-| logic_reset, unknown output bits after reset (11 samples of 9 bits) | 0 | 0 |
-| logic_setup, worst setup slack, slow corner (ns) | at least 0 | 13.47 |
-| logic_hold, worst hold slack, fast corner (ns) | at least 0 | 0.098 |
-| logic_routed, violations after detailed routing | 0 | 0 |
-
-The flow times the routed FSM with the kit's ss, 1.60 V, 100 C and ff, 1.95 V, -40 C libraries and a 5% derate,
-and took 82 to 88 s of wall time and 114 to 124 s of CPU on two threads in three runs.
+In steady trial 0 (code 31, 100 ns per enable) the largest device voltage is the pair's drain to source: 2.38,
+2.22 and 2.52 V at band 8 (typical, slow_cold, fast_hot), 2.88, 2.73 and 3.00 V at band 0, and 2.13, 1.97 and
+2.30 V at band 15 (cal bench, same run). This is an operating limit of the IP, stated in the datasheet and listed
+as code31-stress.
 
 The drawn blocks have configurations of their own, each with its locked row on the extracted block, from the same
 run:
 
 | Configuration | DRC (KLayout and Magic) | LVS | Locked row | Verdict |
 |---|---|---|---|---|
-| krivco_pair | clean | match | startup 6.61 ns at slow_cold | PASS, layout fault caught |
-| krivco_tail_dac | clean | match | startup 6.56 ns at slow_cold | OPEN: enable surge 18.7% and code-step kick 5.5 mV at fast_hot (own rows) |
-| krivco_bank | clean | match | tune_high 2.849 / 2.720 / 2.980 GHz (band 0, code 8) | PASS |
+| krivco_pair | clean | match | startup 6.6 ns at slow_cold | PASS, layout fault caught |
+| krivco_tail_dac | clean | match | startup 6.6 ns at slow_cold | OPEN: enable surge 18.7% and code-step kick 5.5 mV at fast_hot (own rows) |
+| krivco_bank | clean | match | tune_high 2.849 / 2.720 / 2.980 GHz (band 0, code 8) | PASS, coil fault caught |
+
+The whole circuit's configuration ends SIGNOFF OPEN, with its logic fault (a slip in the search bounds, caught by
+the logic bench) and its circuit fault (a pair tank port slip, caught by the startup row) caught.
+
+Release: `signoff run --release signoff/krivco.toml`, run once on the same clean clone of ba0f100 after CI (1298 s
+for its rows), ends **SIGNOFF FAIL**. The release bars allow no open item, and model_frequency (1.14% at slow_cold,
+against at most 1%) is open; every other row of the whole circuit passed, and both planted faults were caught. The
+three drawn blocks' configurations were not run with the release bars; in CI, krivco_tail_dac ends OPEN on its own
+rows dac_enable_surge and dac_gate_step, open items that the release bars do not allow. krivco is not released.
 
 The crossings of the specification's ranges are recorded in doc/crossings.rst.
 
@@ -155,9 +158,10 @@ Rules of use:
 
 ## Use
 
-krivco needs the sign-off command `signoff`, installed on the design machines, besides ngspice, Icarus Verilog, Magic,
-Netgen, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, and the SKY130 PDK under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failure is on the list in `signoff/pending`.
+krivco needs the sign-off command `signoff`, installed on the design machines, besides ngspice, Icarus Verilog,
+Magic, Netgen, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, and the SKY130 PDK under `PDK_ROOT`.
+Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list
+in `signoff/pending`. CI's test command is `make check` (`bash .ci/run`), which ends with the unit tests.
 
     make cal        # one cal run at typical, band 8, with the FSM, printing its figures
     make layout     # draws the pair, tail DAC and bank into build/gds/
@@ -167,12 +171,16 @@ failure is on the list in `signoff/pending`.
 
     make model      # the phase-noise model bench at typical
     make model-sweep   # outside CI: the model bench at each corner, then the model over offset and tail code
+    make datasheet RUN="..." SWEEP_RUN="..."   # outside CI: doc/datasheet.md's tables and curves
 
 `make startup`, `make tune` and `make comparator` run the other benches at one corner each. `make logic` runs the
 FSM's self-checking bench and reset test in Icarus, and `make flow` takes the FSM through the stock OpenROAD flow
-into build/flow and times it at the slow and fast corners. The model also runs
-on its own from a JSON file of parameters (`python3 -m krivco.model params.json`), which each model run writes. The
-Python measurements need numpy, the layout script gdstk, and the tests pytest.
+into build/flow and times it at the slow and fast corners. The model also runs on its own from a JSON file of
+parameters (`python3 -m krivco.model params.json`), which each model run writes. `make datasheet` reads the last
+sign-off run of the whole circuit (RUN_FOLDER, build/signoff/krivco by default) and the last model sweep
+(build/model_sweep), and RUN and SWEEP_RUN name those runs in every table and curve. The Python measurements need
+numpy, the layout script gdstk, the tests pytest, and the datasheet's curves matplotlib, which CI does not install
+since CI does not draw them.
 
 ## Layout of the tree
 
@@ -187,20 +195,21 @@ Python measurements need numpy, the layout script gdstk, and the tests pytest.
 | krivco/ | waveform measurements that the decks' post steps run, the phase-noise model and its command bench, the finger folding of extracted netlists, the logic bench's and flow's command scripts, and the datasheet's generator |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
 | tests/ | measurement tests on signals with known answers, bench tests, planted faults |
-| doc/ | design review, design notes, phase-noise model record, crossings record and layout pictures |
+| doc/ | datasheet and its curves, design review, design notes, phase-noise model record, crossings record, the records of rows missed after three attempts (doc/attempts/) and layout pictures |
 
 ## Run time
 
-The whole CI run above (`bash .ci/run`, 8 cores, single-threaded ngspice runs side by side) took 2783 s, 46 min,
-against the 30 minutes that CI aims at:
+The whole CI run above (`bash .ci/run` on a clean clone of ba0f100, 8 cores, single-threaded ngspice runs side by
+side) took 1590 s, 26.5 min, against the 30 minutes that CI aims at. `make check` runs the whole circuit's
+configuration on all cores and the three drawn blocks' configurations one after another beside it on two:
 
 | Step | Wall time |
 |---|---|
-| signoff krivco, spec (9 cal runs at the corners and band edges, 10 mismatch samples, 3 tune, 2 startup, 3 detector) | 33.4 min |
-| signoff krivco, planted circuit fault (startup at slow_cold) | 2.4 min |
-| signoff krivco_bank, krivco_pair (with its layout fault), krivco_tail_dac | about 9 min |
-| tests (34) | 0.5 min |
+| signoff krivco, spec (9 cal runs at the corners and band edges, 10 mismatch samples, 3 tune, 2 startup, 3 detector, 3 model, logic, flow) | 24.6 min |
+| signoff krivco, planted faults (logic bench, startup at slow_cold) | 1.1 min |
+| signoff krivco_bank (with its coil fault), krivco_pair (with its layout fault), krivco_tail_dac, beside it | about 18 min |
+| layout, extraction, lock and tests (110) | about 1 min |
 
-The cal and tune runs are most of it. A 10 ps step ceiling and a shorter cal run made cal 1.2 times faster on the
-first circuit and tune no faster (design notes, with the figures at both settings), and the steering DAC's drivers
-added devices to every run. Bringing CI under 30 minutes is still open (bench-speed in signoff/pending).
+The cal and tune benches run 1.36 and 1.34 times faster than on the first drawn core at equal load (charge
+tolerance 1e-14, 7.13 ps step ceiling; design notes, section "Simulation time", with the figures at both
+settings), not the twice that was aimed at, and stay on the pending list as bench-speed.
