@@ -16,6 +16,8 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 SUPPLY = {"typical": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
 TUNE_MARGIN_V = 0.2  # vtune runs from 0.2 V to vdd - 0.2 V
 TARGET_SHARE = 0.65
+# Cal runs of each corner, by the run folder's suffix
+CAL_CASES = {"band 8": "", "band 0, vtune high": "_edge_1", "band 15, vtune low": "_edge_2"}
 PICTURE_LIMIT = 150_000  # bytes
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 BAND_LINE = re.compile(rf"^band (\d+): ({NUMBER}) to ({NUMBER}) GHz$")
@@ -183,12 +185,11 @@ def calibration_table(run):
 
 def stress_table(run):
     """Largest thin-oxide voltage in steady trial 0 at band 8 and at both ends of the range, with its device."""
-    folders = {"band 8": "{corner}", "band 0, vtune high": "{corner}_edge_1", "band 15, vtune low": "{corner}_edge_2"}
     lines = ["| Case | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for case, pattern in folders.items():
+    for case, suffix in CAL_CASES.items():
         cells = []
         for corner in CORNERS:
-            path = run / "spec" / "cal" / pattern.format(corner=corner) / "post.log"
+            path = run / "spec" / "cal" / f"{corner}{suffix}" / "post.log"
             figures = read_figures(path)
             devices = {name[:-len("_trial0_v")]: value for name, value in figures.items()
                        if name.endswith("_trial0_v") and not name.startswith(("stress", "bank_drain_min"))}
@@ -215,7 +216,7 @@ def common_mode_range(run):
     """Least and greatest buffer output common mode over the calibrated runs at the three corners and band edges."""
     values = []
     for corner in CORNERS:
-        for suffix in ("", "_edge_1", "_edge_2"):
+        for suffix in CAL_CASES.values():
             path = run / "spec" / "cal" / f"{corner}{suffix}" / "post.log"
             values += need_figures(read_figures(path), ["out_common_v"], path)
     return min(values), max(values)

@@ -61,22 +61,21 @@ def code_sweep(root, codes):
     k_t = BOLTZMANN * base.temperature_k
     print(f"Tail code sweep at typical, band 8; calibration lands on code {figures['landing_code']:.0f}.")
     print("code  I_T (mA)  V0 (V)  F      L(1 MHz) (dBc/Hz)")
-    rows = []
     table = []
     for result in results:
         f0 = model.f_0(base)
         s_tail = density_at(result["tail_noise"], 2 * f0) ** 2
         osc = model.Oscillator(**{**base.__dict__, "amplitude_v": result["v0"], "tail_current_a": result["i_tail"],
                                   "gm_bias_s": s_tail / (4 * k_t * base.gamma)})
-        pn = model.phase_noise(osc, 1e6)
-        rows.append((result["code"], pn))
-        table.append({"code": result["code"], "i_tail_ma": result["i_tail"] * 1e3, "v0_v": result["v0"],
-                      "noise_factor": model.noise_factor(osc), "pn_1mhz_dbc": pn, "settled": result["settled"]})
-        note = "" if result["settled"] else "  (amplitude still moving by more than 2%)"
-        print(f"{result['code']:4d}  {result['i_tail'] * 1e3:8.2f}  {result['v0']:6.3f}  {model.noise_factor(osc):5.2f}  "
-              f"{pn:8.2f}{note}")
-    best = min(rows, key=lambda row: row[1])
-    print(f"lowest estimate: code {best[0]}, {best[1]:.2f} dBc/Hz")
+        row = {"code": result["code"], "i_tail_ma": result["i_tail"] * 1e3, "v0_v": result["v0"],
+               "noise_factor": model.noise_factor(osc), "pn_1mhz_dbc": model.phase_noise(osc, 1e6),
+               "settled": result["settled"]}
+        table.append(row)
+        note = "" if row["settled"] else "  (amplitude still moving by more than 2%)"
+        print(f"{row['code']:4d}  {row['i_tail_ma']:8.2f}  {row['v0_v']:6.3f}  {row['noise_factor']:5.2f}  "
+              f"{row['pn_1mhz_dbc']:8.2f}{note}")
+    best = min(table, key=lambda row: row["pn_1mhz_dbc"])
+    print(f"lowest estimate: code {best['code']}, {best['pn_1mhz_dbc']:.2f} dBc/Hz")
     # The datasheet draws its phase noise against tail code from this file
     sweep = {"landing_code": int(round(figures["landing_code"])), "codes": table}
     (Path(root) / "code_sweep.json").write_text(json.dumps(sweep, indent=1) + "\n")

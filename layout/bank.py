@@ -262,10 +262,15 @@ def _via1(cell, x0, y0, x1, y1):
         raise ValueError(f"no via1 fits in {x1 - x0:.3f} x {y1 - y0:.3f} um")
 
 
+def _inverter_left(bit):
+    """Left edge of an inverter's diffusions, centred on its column."""
+    return INVERTER_X[bit] - (2 * 0.285 + LENGTH) / 2
+
+
 def _inverter(cell, bit):
     """bias = not band, from v60 to v04; the PMOS sits in the shared n-well over the NMOS."""
     centre = INVERTER_X[bit]
-    x = centre - (2 * 0.285 + LENGTH) / 2
+    x = _inverter_left(bit)
     pmos, (px0, py0, px1, _) = _pfet(cell, x, PMOS_Y, 1.0, LENGTH, ["v60", "bias"], ["band"])
     nmos = nfet(cell, x, NMOS_Y, 1.0, LENGTH, ["v04", "bias"], ["band"], top={"band"})
     (_, source), (_, drain) = pmos["strips"]
@@ -334,7 +339,7 @@ def draw(library):
 
     # ON-STATE REST LEVEL
     # One met1 line under the inverters takes their NMOS sources to v04, in the gap above the substrate ring
-    ends = [INVERTER_X[bit] - (2 * 0.285 + LENGTH) / 2 for bit in FINGERS]
+    ends = [_inverter_left(bit) for bit in FINGERS]
     rect(cell, "met1", min(ends) - 0.3, V04_Y - V04_WIDTH / 2, max(ends) + 0.5, V04_Y + V04_WIDTH / 2)
 
     # SUBSTRATE RING

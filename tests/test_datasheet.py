@@ -4,6 +4,7 @@ from krivco.datasheet import (common_mode_range, kvco_mhz_per_v, model_table, re
                               read_figures, read_trials, read_values, replace_block, row_table, stress_table)
 from krivco.measure import MeasureError
 
+
 def refuses(path, text, reader, match):
     """The reader stops on this file text with a message that matches."""
     path.write_text(text)
