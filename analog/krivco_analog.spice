@@ -1,8 +1,8 @@
-.subckt krivco_analog vdd vss iref en code0 code1 code2 code3 code4 band0 band1 band2 band3
+.subckt krivco_analog vdd vss iref en done code0 code1 code2 code3 code4 band0 band1 band2 band3
 + vtune vvar cmp_clk cmp tankp tankn outp outn
 * CORE
 xpair tankp tankn tail vss krivco_pair
-xdac vdd vss iref en code0 code1 code2 code3 code4 tail krivco_tail_dac
+xdac vdd vss iref en done code0 code1 code2 code3 code4 tail krivco_tail_dac
 xbank tankp tankn band0 band1 band2 band3 v60 v04 vss krivco_bank
 xvaractor tankp tankn vtune vvar vss krivco_varactor
 
@@ -31,6 +31,7 @@ cwire_tankp tankp vss 70f
 cwire_tankn tankn vss 70f
 cwire_iref iref vss 30f
 cwire_en en vss 20f
+cwire_done done vss 20f
 cwire_code0 code0 vss 10f
 cwire_code1 code1 vss 10f
 cwire_code2 code2 vss 10f

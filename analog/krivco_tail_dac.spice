@@ -1,4 +1,4 @@
-.subckt krivco_tail_dac vdd vss nbias en code0 code1 code2 code3 code4 tail
+.subckt krivco_tail_dac vdd vss nbias en done code0 code1 code2 code3 code4 tail
 * REFERENCE DIODE
 * iref enters at nbias. Two 5/0.5 halves at 100 uA set the 10 uA/um that every unit repeats.
 XMR1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=0.7 as=0.7 pd=5.28 ps=5.28
@@ -6,9 +6,30 @@ XMR2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=0.7 as=0.7 pd
 
 * GATE LINE
 * The line keeps its bias while en is low. Its 15.6 pF (5.8 pF of unit gates, XCF and the XCC caps) sees the
-* diode's 1.06 kohm and XRF, a time constant of 17.5 ns at typical, 15.9 ns at slow_cold and 19.1 ns at fast_hot.
-XRF nbias gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51 $ 100 ohm, so the diode sets most of the pole
+* diode's 1.06 kohm through the bypass, a time constant of 18 to 27 ns over the corners during the search.
 XCF gate vss sky130_fd_pr__cap_mim_m3_1 w=78 l=60 $ 9.4 pF, as much as the time constant allows
+
+* GATE-LINE FILTER
+* The diode's flicker, mirrored 67 times at code 13, dominated the tail's noise at 1 MHz. Once done is high
+* the bypass opens and the line hears the diode through 1 Mohm, a pole near 10 kHz. The resistor's own
+* noise, gm_T sqrt(4kT/R) / (2 pi f C), is about 0.08 nA/rtHz at 1 MHz, under the units' own flicker.
+XRF0 nbias rf1 vss sky130_fd_pr__res_high_po w=0.35 l=90 $ 11 strips of 90 kohm
+XRF1 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRF2 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRF3 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRF4 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRF5 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRF6 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRF7 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRF8 rf8 rf9 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRF9 rf9 rf10 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRF10 rf10 gate vss sky130_fd_pr__res_high_po w=0.35 l=90
+* Low-threshold devices, because the line sits at 0.77 to 0.85 V: a standard pair gave 7.3 kohm at
+* slow_cold. Both are off by 0.8 V or more once done is high, so the line leaks well under 1 pA.
+XBN nbias done_n gate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.2 as=3.8 pd=23.28 ps=30.58 $ 670 ohm with XBP at slow_cold
+XBP nbias done gate vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=3.2 as=3.8 pd=23.28 ps=30.58
+XPI done_n done vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XNI done_n done vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 
 * ENABLE CANCELLATION
 * At enable each unit leaves triode at 0 V for saturation at the tail's level and hands about 19 fC of overlap

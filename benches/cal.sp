@@ -1,5 +1,5 @@
 krivco calibration with the FSM
-.param vvar_v=1.4 t_kick=80n t_step=750n edge=0 floor_code=6
+.param vvar_v=1.4 t_var=1 var_step=0 t_kick=80n t_step=750n edge=0 floor_code=6
 .param band={edge == 1 ? 0 : edge == 2 ? 15 : 8}
 .param supply_step={vdd+0.05 > 1.98 ? -0.05 : 0.05}
 .include krivco_bench.inc

@@ -1,5 +1,5 @@
 krivco tail DAC at enable and through code steps
-.param vvar_v=1.4 t_en=10n t_kick=40n t_step=1 supply_step=0
+.param vvar_v=1.4 t_var=1 var_step=0 t_en=10n t_kick=40n t_step=1 supply_step=0
 .include krivco_bench.inc
 
 * BAND 8, VTUNE AT MID SUPPLY
@@ -11,7 +11,7 @@ vband3 band_source3 0 {vdd}
 vstrobe strobe_source 0 0
 xstrobe strobe_source 0 0 vdd_logic vdd_logic cmp_clk sky130_fd_sc_hd__buf_2
 
-* ENABLE AT 10 NS, THEN CODES 31, 15, 23, 19, 21 AND 20, 100 NS EACH
+* ENABLE AT 10 NS, THEN CODES 31, 15, 23, 19, 21 AND 20, 100 NS EACH, AND DONE AT 610 NS
 ven_source en_source 0 pulse(0 {vdd} {t_en} 100p 100p 1 2)
 xen en_source 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
 vcode0 code_source0 0 pwl(0 {vdd} 510n {vdd} 510.1n 0)
@@ -24,11 +24,13 @@ xcode1 code_source1 0 0 vdd_logic vdd_logic code1 sky130_fd_sc_hd__buf_2
 xcode2 code_source2 0 0 vdd_logic vdd_logic code2 sky130_fd_sc_hd__buf_2
 xcode3 code_source3 0 0 vdd_logic vdd_logic code3 sky130_fd_sc_hd__buf_2
 xcode4 code_source4 0 0 vdd_logic vdd_logic code4 sky130_fd_sc_hd__buf_2
+vdone_source done_source 0 pwl(0 0 610n 0 610.1n {vdd})
+xdone done_source 0 0 vdd_logic vdd_logic done sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
 save v(xdut.xdac.gate) v(xdut.tail) v(tankp) v(tankn) i(vsupply)
-tran 10p 610n 0 10p
+tran 10p 710n 0 10p
 linearize
 
 * STANDBY, EN LOW
@@ -102,6 +104,19 @@ foreach code 31 15 23 19 21 20
   let segment = segment + 1
 end
 echo "gate_step_mv = $&gate_step_worst"
+
+* FILTER IN AT DONE
+* The line before done against its largest 1 ns move over the 100 ns after it
+let before = floor(590n/step)
+let start = floor(610n/step)
+let stop = floor(710n/step)
+let gate_before = mean(gate[before,start])
+let gate_done = vecmax(abs(gate_avg[start,stop-n] - gate_before))
+let supply_before = mean(supply[before,start])
+let supply_after = mean(supply[stop-floor(20n/step),stop])
+let supply_done = 100*(supply_after/supply_before - 1)
+echo "gate_done_mv = $&gate_done"
+echo "idd_done_pct = $&supply_done"
 echo "idd_step_over_pct = $&supply_step_worst"
 echo "amplitude_step_dip_pct = $&dip_worst"
 echo "tail_lowest_v = $&tail_lowest"

@@ -20,9 +20,9 @@ afsm [clk_d en_d floor4_d floor3_d floor2_d floor1_d floor0_d cmp_d]
 .model fsm_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/krivco_cal.vvp"] delay=10p
 
 * OUTPUT BRIDGES
-* done and fail reach no analog pin, so they leave the bridge without a cell
+* fail reaches no analog pin, so it leaves the bridge without a cell
 aout [code4_d code3_d code2_d code1_d code0_d cmp_clk_d done_d fail_d run_d]
-+ [code4_a code3_a code2_a code1_a code0_a cmp_clk_a done fail run_a] fsm_out
++ [code4_a code3_a code2_a code1_a code0_a cmp_clk_a done_a fail run_a] fsm_out
 .model fsm_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * OUTPUT CELLS
@@ -32,6 +32,7 @@ xcode2 code2_a vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
 xcode3 code3_a vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
 xcode4 code4_a vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
 xcmp_clk cmp_clk_a vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+xdone done_a vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 xrun run_a vss vss vdd vdd run sky130_fd_sc_hd__buf_2
 
 .ends krivco_fsm_io

@@ -13,7 +13,7 @@ rbias iref 0 1meg
 * The loop filter's capacitor and resistor stand behind vtune
 rtune tune_source vtune 1k
 ctune vtune 0 10p
-vvar_source var_source 0 {vvar_v}
+vvar_source var_source 0 pwl(0 {vvar_v} {t_var} {vvar_v} {t_var+1n} {vvar_v+var_step})
 rvar var_source vvar 1k
 
 * BAND SELECT
@@ -31,7 +31,7 @@ xband3 band_in3 0 0 vdd_logic vdd_logic band3 sky130_fd_sc_hd__buf_2
 .include analog_blocks.inc
 .include ../analog/krivco_analog.spice
 xcoil tankp tankn vdd_ip krivco_inductor
-xdut vdd_ip 0 iref en code0 code1 code2 code3 code4 band0 band1 band2 band3 vtune vvar
+xdut vdd_ip 0 iref en done code0 code1 code2 code3 code4 band0 band1 band2 band3 vtune vvar
 + cmp_clk cmp tankp tankn outp outn krivco_analog
 
 * DIVIDER INPUT STAGE

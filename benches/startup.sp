@@ -1,5 +1,5 @@
 krivco start-up
-.param vvar_v=1.4 t_en=10n t_kick=40n t_step=1 supply_step=0
+.param vvar_v=1.4 t_var=1 var_step=0 t_en=10n t_kick=40n t_step=1 supply_step=0
 .include krivco_bench.inc
 
 * BAND 8 AT FULL CODE, ENABLE AT 10 NS
@@ -22,6 +22,9 @@ xcode1 code_source1 0 0 vdd_logic vdd_logic code1 sky130_fd_sc_hd__buf_2
 xcode2 code_source2 0 0 vdd_logic vdd_logic code2 sky130_fd_sc_hd__buf_2
 xcode3 code_source3 0 0 vdd_logic vdd_logic code3 sky130_fd_sc_hd__buf_2
 xcode4 code_source4 0 0 vdd_logic vdd_logic code4 sky130_fd_sc_hd__buf_2
+* DONE LOW, BYPASS CLOSED AS DURING THE SEARCH
+vdone_source done_source 0 0
+xdone done_source 0 0 vdd_logic vdd_logic done sky130_fd_sc_hd__buf_2
 vstrobe strobe_source 0 0
 xstrobe strobe_source 0 0 vdd_logic vdd_logic cmp_clk sky130_fd_sc_hd__buf_2
 

@@ -1,5 +1,5 @@
 krivco tuning range and band overlap
-.param vvar_v=1.4 t_kick=80n t_step=1 supply_step=0 floor_code=6
+.param vvar_v=1.4 t_var=1 var_step=0 t_kick=80n t_step=1 supply_step=0 floor_code=6
 .param tune_low=0.2 tune_high={vdd-0.2}
 .include krivco_bench.inc
 .include calibration.inc

@@ -175,6 +175,19 @@ def sensed_analog(source):
     return "\n".join(lines), ["coil", *blocks]
 
 
+def with_tail_element(source, element):
+    """krivco_analog with one more element line inside it, for a bench's stimulus on the tail node."""
+    text = re.sub(r"\n\+", " ", source)
+    match = re.search(r"(?ims)^\.subckt\s+krivco_analog\s[^\n]*\n(.*?)^\.ends", text)
+    if not match:
+        raise BenchError("no subcircuit krivco_analog in the level above")
+    nodes = {word for line in match.group(1).splitlines() if line.strip() and not line.lstrip().startswith("*")
+             for word in line.split()[1:] if "=" not in word}
+    if "tail" not in nodes:
+        raise BenchError("krivco_analog has no tail node")
+    return text[:match.end(1)] + element + "\n" + text[match.end(1):]
+
+
 def block_admittances(waves, blocks):
     """Differential admittance of each block, i_d / v_d with one volt across the tank."""
     found = {}

@@ -243,6 +243,20 @@ def test_level_above_without_the_tank_fails():
         model_bench.sensed_analog(".subckt other a b\n.ends\n")
 
 
+def test_tail_element_joins_the_level_above():
+    text = model_bench.with_tail_element((CASES / "analog_small.spice").read_text(), "istep tail vss 100u")
+    body = text[text.index(".subckt krivco_analog"):text.index(".ends")]
+    assert "istep tail vss 100u" in body
+    assert "xdac vdd vss iref tail krivco_tail_dac" in body
+
+
+def test_tail_element_needs_a_tail():
+    with pytest.raises(model_bench.BenchError, match="no tail node"):
+        model_bench.with_tail_element(".subckt krivco_analog vdd vss\nr1 vdd vss 1k\n.ends\n", "i1 tail vss 1u")
+    with pytest.raises(model_bench.BenchError, match="krivco_analog"):
+        model_bench.with_tail_element(".subckt other a b\n.ends\n", "i1 tail vss 1u")
+
+
 # CALIBRATED TRANSIENT
 
 def calibration_waves(code, fail=0.0, done_at=500e-9, stop=700e-9):

@@ -1,6 +1,6 @@
 krivco model transient at a fixed tail code
 * The sweep sets tail_code. Band 8 at mid vtune, enable at 10 ns, a 10 mV kick at 20 ns.
-.param vvar_v=1.4 t_en=10n t_kick=20n t_step=1 supply_step=0 band=8
+.param vvar_v=1.4 t_var=1 var_step=0 t_en=10n t_kick=20n t_step=1 supply_step=0 band=8
 .include ../krivco_bench.inc
 
 * BAND, ENABLE AND CODE
@@ -21,6 +21,9 @@ xcode1 code_source1 0 0 vdd_logic vdd_logic code1 sky130_fd_sc_hd__buf_2
 xcode2 code_source2 0 0 vdd_logic vdd_logic code2 sky130_fd_sc_hd__buf_2
 xcode3 code_source3 0 0 vdd_logic vdd_logic code3 sky130_fd_sc_hd__buf_2
 xcode4 code_source4 0 0 vdd_logic vdd_logic code4 sky130_fd_sc_hd__buf_2
+* DONE LOW, BYPASS CLOSED AS DURING THE SEARCH
+vdone_source done_source 0 0
+xdone done_source 0 0 vdd_logic vdd_logic done sky130_fd_sc_hd__buf_2
 vstrobe strobe_source 0 0
 xstrobe strobe_source 0 0 vdd_logic vdd_logic cmp_clk sky130_fd_sc_hd__buf_2
 

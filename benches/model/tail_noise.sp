@@ -1,4 +1,4 @@
-krivco model tail DAC noise at the calibrated code
+krivco model tail DAC noise at the calibrated code, filter in
 * The bench sets tail_code, and v_tail, the mean tail level of the calibrated transient.
 .options klu=0
 
@@ -7,6 +7,7 @@ vsupply vdd 0 {vdd}
 ibias 0 iref dc 100u ac 1
 rbias iref 0 1meg
 ven en 0 {vdd}
+vdone done 0 {vdd}
 vcode0 code0 0 {vdd*(tail_code%2)}
 vcode1 code1 0 {vdd*(floor(tail_code/2)%2)}
 vcode2 code2 0 {vdd*(floor(tail_code/4)%2)}
@@ -15,7 +16,7 @@ vcode4 code4 0 {vdd*(floor(tail_code/16)%2)}
 
 * TAIL HELD AT ITS OSCILLATING LEVEL
 * hsense turns the tail current into a node voltage for .noise, one volt an ampere
-xdac vdd 0 iref en code0 code1 code2 code3 code4 tail krivco_tail_dac
+xdac vdd 0 iref en done code0 code1 code2 code3 code4 tail krivco_tail_dac
 vtail tail 0 {v_tail}
 hsense sense 0 vtail 1
 

@@ -9,6 +9,7 @@ vsupply vdd_ip 0 {vdd}
 ibias 0 iref 100u
 rbias iref 0 1meg
 ven en 0 {vdd}
+vdone done 0 {vdd}
 vtune vtune 0 {vdd/2}
 vvar vvar 0 {vvar_v}
 vstrobe cmp_clk 0 0

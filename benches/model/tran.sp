@@ -1,5 +1,5 @@
 krivco model transient, calibrated at band 8 with the FSM
-.param vvar_v=1.4 t_kick=80n t_step=1 supply_step=0 floor_code=6 band=8
+.param vvar_v=1.4 t_var=1 var_step=0 t_kick=80n t_step=1 supply_step=0 floor_code=6 band=8
 .include ../krivco_bench.inc
 .include ../calibration.inc
 .include ../fsm_io.inc
