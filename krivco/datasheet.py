@@ -202,13 +202,30 @@ def stress_table(run):
 
 
 def model_table(models):
-    names = ["f0_ghz", "q", "r_ohm", "v0_v", "i_tail_ma", "noise_factor", "pn_1mhz_dbc", "f_err_signed_pct"]
-    titles = ["f0 (GHz)", "Q", "R (ohm)", "V0 (V)", "I_T (mA)", "F", "L(1 MHz) (dBc/Hz)", "model - transient (%)"]
+    names = ["f0_ghz", "q", "r_ohm", "v0_v", "i_tail_ma", "noise_factor", "df_di_tail_mhz_per_ma",
+             "pn_thermal_1mhz_dbc", "pn_100khz_dbc", "pn_1mhz_dbc", "pn_10mhz_dbc", "f_err_signed_pct"]
+    titles = ["f0 (GHz)", "Q", "R (ohm)", "V0 (V)", "I_T (mA)", "F", "df/dI_T (MHz/mA)", "thermal L(1 MHz)",
+              "L(100 kHz)", "L(1 MHz)", "L(10 MHz)", "model - transient (%)"]
     lines = ["| Corner | Code | " + " | ".join(titles) + " |", "|---|---|" + "---|" * len(titles)]
     for corner in CORNERS:
         _, figures = models[corner]
         values = need_figures(figures, ["landing_code"] + names, f"model figures at {corner}")
         lines.append(f"| {corner} | {values[0]:.0f} | " + " | ".join(f"{value:.4g}" for value in values[1:]) + " |")
+    return "\n".join(lines)
+
+
+# Noise that each input may carry at 1 MHz for its own term to reach -118 dBc/Hz
+INPUTS = [("vdd", "vdd_allowed_nv_rthz", "nV/rtHz"), ("vtune", "vtune_allowed_nv_rthz", "nV/rtHz"),
+          ("vvar", "vvar_allowed_nv_rthz", "nV/rtHz"), ("iref", "iref_allowed_pa_rthz", "pA/rtHz")]
+
+
+def input_noise_table(models):
+    """The noise each input may carry at 1 MHz at each corner, and the least of them."""
+    lines = ["| Input | Unit | " + " | ".join(CORNERS) + " | Least |", "|---|---|" + "---|" * (len(CORNERS) + 1)]
+    for port, name, unit in INPUTS:
+        values = [need_figures(models[corner][1], [name], f"model figures at {corner}")[0] for corner in CORNERS]
+        lines.append(f"| {port} | {unit} | " + " | ".join(f"{value:.3g}" for value in values) +
+                     f" | {min(values):.3g} |")
     return "\n".join(lines)
 
 
@@ -310,16 +327,20 @@ def plot_phase_noise(models, label):
 
     offsets = model.offsets(1e4, 1e7)
     figure, axis = plt.subplots(figsize=(7, 4))
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         osc, figures = models[corner]
-        axis.semilogx(offsets, [model.phase_noise(osc, offset) for offset in offsets],
+        color = f"C{index}"
+        axis.semilogx(offsets, [model.phase_noise(osc, offset) for offset in offsets], color=color,
                       label=f"{corner}, code {figures['landing_code']:.0f}")
+        axis.semilogx(offsets, [model.term_dbc(osc, offset, "thermal") for offset in offsets], color=color,
+                      linestyle=":", linewidth=0.8)
     axis.plot([1e6], [-112], "v", color="tab:red", label="specification, -112 at 1 MHz")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
-    figure.suptitle(f"Phase-noise estimate of the model (thermal terms only, no flicker corner); {label}", fontsize=8)
+    figure.suptitle(f"Model estimate, thermal and indirect FM (dotted: thermal alone); {label}",
+                    fontsize=8)
     figure.tight_layout()
     save(figure, "datasheet_phase_noise.png")
 
@@ -370,7 +391,9 @@ def main(arguments):
     text = replace_block(text, "calibration", f"{stamp}\n\n{calibration_table(run)}\n\n"
                          "Largest voltage across a thin-oxide device in steady trial 0 (code 31):\n\n"
                          f"{stress_table(run)}")
-    text = replace_block(text, "model", f"{stamp}\n\n{model_table(models)}")
+    text = replace_block(text, "model", f"{stamp} Phase noise in dBc/Hz.\n\n{model_table(models)}\n\n"
+                         "Noise that each input may carry at 1 MHz for its own term to reach -118 dBc/Hz:\n\n"
+                         f"{input_noise_table(models)}")
     text = replace_block(text, "common", f"{common[0]:.2f} to {common[1]:.2f} V over the corners and band edges "
                          f"({label})", inline=True)
     sheet.write_text(text)

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import re
@@ -9,7 +10,7 @@ import numpy as np
 
 from krivco import model
 from krivco.measure import MeasureError, amplitude, read_raw
-from krivco.model_bench import BOLTZMANN, BenchError, Run, density_at, printed
+from krivco.model_bench import BOLTZMANN, BenchError, Run, density_at, fm_source, printed, spectrum
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 FLOOR_CODE = 6
@@ -52,28 +53,36 @@ def code_run(source, code):
             "i_tail": abs(printed(log, "i(vtail)")), "tail_noise": read_raw(folder / "tail_noise.raw")}
 
 
+def at_code(base, result):
+    """The calibrated code's model with one code's amplitude, tail current and tail noise."""
+    k_t = BOLTZMANN * base.temperature_k
+    s_tail = density_at(result["tail_noise"], 2 * model.f_0(base)) ** 2
+    sources = tuple(fm_source("tail", source.sensitivity, source.unit, *spectrum(result["tail_noise"]))
+                    if source.name == "tail" else source for source in base.fm_sources)
+    return dataclasses.replace(base, amplitude_v=result["v0"], tail_current_a=result["i_tail"],
+                               gm_bias_s=s_tail / (4 * k_t * base.gamma), fm_sources=sources)
+
+
 def code_sweep(root, codes):
     source = corner_folder(root, "typical")
     base = model.load(source / "model_params.json")
     figures = json.loads((source / "model_figures.json").read_text())
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         results = list(pool.map(lambda code: code_run(source, code), codes))
-    k_t = BOLTZMANN * base.temperature_k
     print(f"Tail code sweep at typical, band 8; calibration lands on code {figures['landing_code']:.0f}.")
-    print("code  I_T (mA)  V0 (V)  F      L(1 MHz) (dBc/Hz)")
+    print("Every code keeps the calibrated code's sensitivities, df/dI_T among them; the tail's noise is its own.")
+    print("code  I_T (mA)  V0 (V)  F      thermal  tail    L(1 MHz) (dBc/Hz)")
     table = []
     for result in results:
-        f0 = model.f_0(base)
-        s_tail = density_at(result["tail_noise"], 2 * f0) ** 2
-        osc = model.Oscillator(**{**base.__dict__, "amplitude_v": result["v0"], "tail_current_a": result["i_tail"],
-                                  "gm_bias_s": s_tail / (4 * k_t * base.gamma)})
+        osc = at_code(base, result)
         row = {"code": result["code"], "i_tail_ma": result["i_tail"] * 1e3, "v0_v": result["v0"],
                "noise_factor": model.noise_factor(osc), "pn_1mhz_dbc": model.phase_noise(osc, 1e6),
-               "settled": result["settled"]}
+               "thermal_1mhz_dbc": model.term_dbc(osc, 1e6, "thermal"),
+               "tail_1mhz_dbc": model.term_dbc(osc, 1e6, "tail"), "settled": result["settled"]}
         table.append(row)
         note = "" if row["settled"] else "  (amplitude still moving by more than 2%)"
         print(f"{row['code']:4d}  {row['i_tail_ma']:8.2f}  {row['v0_v']:6.3f}  {row['noise_factor']:5.2f}  "
-              f"{row['pn_1mhz_dbc']:8.2f}{note}")
+              f"{row['thermal_1mhz_dbc']:7.2f}  {row['tail_1mhz_dbc']:7.2f}  {row['pn_1mhz_dbc']:8.2f}{note}")
     best = min(table, key=lambda row: row["pn_1mhz_dbc"])
     print(f"lowest estimate: code {best['code']}, {best['pn_1mhz_dbc']:.2f} dBc/Hz")
     # The datasheet draws its phase noise against tail code from this file
@@ -82,11 +91,14 @@ def code_sweep(root, codes):
 
 
 def offset_sweep(root):
-    print("Phase noise against offset (dBc/Hz), model estimate at each corner's calibrated code")
-    print("offset (Hz)  " + "  ".join(f"{corner:>10}" for corner in CORNERS))
+    print("Phase noise against offset (dBc/Hz), model estimate at each corner's calibrated code: total, and in")
+    print("brackets the thermal term alone")
+    print("offset (Hz)  " + "  ".join(f"{corner:>18}" for corner in CORNERS))
     found = {corner: model.load(corner_folder(root, corner) / "model_params.json") for corner in CORNERS}
     for offset in OFFSETS_HZ:
-        print(f"{offset:11.0e}  " + "  ".join(f"{model.phase_noise(found[corner], offset):10.2f}" for corner in CORNERS))
+        cells = [f"{model.phase_noise(found[corner], offset):8.2f} ({model.term_dbc(found[corner], offset, 'thermal'):7.2f})"
+                 for corner in CORNERS]
+        print(f"{offset:11.0e}  " + "  ".join(f"{cell:>18}" for cell in cells))
 
 
 def main(arguments):

@@ -1,7 +1,8 @@
 import pytest
 
-from krivco.datasheet import (common_mode_range, kvco_mhz_per_v, model_table, read_bands, read_code_sweep,
-                              read_figures, read_trials, read_values, replace_block, row_table, stress_table)
+from krivco.datasheet import (common_mode_range, input_noise_table, kvco_mhz_per_v, model_table, read_bands,
+                              read_code_sweep, read_figures, read_trials, read_values, replace_block, row_table,
+                              stress_table)
 from krivco.measure import MeasureError
 
 
@@ -109,12 +110,28 @@ def test_common_mode_range_over_every_cal_run(tmp_path, low, high):
 
 def test_model_table_signs_and_missing_figure():
     figures = {"landing_code": 13, "f0_ghz": 2.439, "q": 8.33, "r_ohm": 130.4, "v0_v": 1.197, "i_tail_ma": 6.67,
-               "noise_factor": 20.3, "pn_1mhz_dbc": -121.83, "f_err_signed_pct": -0.758}
+               "noise_factor": 20.3, "df_di_tail_mhz_per_ma": -8.9, "pn_thermal_1mhz_dbc": -121.83,
+               "pn_100khz_dbc": -95.1, "pn_1mhz_dbc": -117.62, "pn_10mhz_dbc": -139.4, "f_err_signed_pct": 0.181}
     table = model_table({corner: (None, figures) for corner in ("typical", "slow_cold", "fast_hot")})
-    assert "| typical | 13 | 2.439 | 8.33 | 130.4 | 1.197 | 6.67 | 20.3 | -121.8 | -0.758 |" in table
+    assert "| typical | 13 | 2.439 | 8.33 | 130.4 | 1.197 | 6.67 | 20.3 | -8.9 | -121.8 | -95.1 | -117.6 | -139.4 | 0.181 |" \
+        in table
     del figures["q"]
     with pytest.raises(MeasureError, match="no q"):
         model_table({corner: (None, figures) for corner in ("typical", "slow_cold", "fast_hot")})
+
+
+@pytest.mark.parametrize("slow, fast", [(12.1, 19.4), (19.4, 12.1)])
+def test_input_noise_table_states_the_least(slow, fast):
+    def figures(vtune):
+        return {"vdd_allowed_nv_rthz": 139.0, "vtune_allowed_nv_rthz": vtune, "vvar_allowed_nv_rthz": 20.3,
+                "iref_allowed_pa_rthz": 390.0}
+    models = {"typical": (None, figures(16.5)), "slow_cold": (None, figures(slow)), "fast_hot": (None, figures(fast))}
+    table = input_noise_table(models)
+    assert f"| vtune | nV/rtHz | 16.5 | {slow:.3g} | {fast:.3g} | 12.1 |" in table
+    assert "| iref | pA/rtHz | 390 | 390 | 390 | 390 |" in table
+    del models["fast_hot"][1]["vvar_allowed_nv_rthz"]
+    with pytest.raises(MeasureError, match="vvar_allowed_nv_rthz"):
+        input_noise_table(models)
 
 
 def test_inline_block():

@@ -13,12 +13,17 @@ xpair tankp tankn tail 0 krivco_pair
 hp sense middle vp 1
 hn middle 0 vn -1
 
+* On the ideal tail source the pair's common-mode noise current moves only the tail node
 .control
+set num_threads=1
 ac lin 1 1meg 1meg
 let gm_pair = real(i(vp) - i(vn))
 print gm_pair
 noise v(sense) vp dec 10 100k 20g 1
 setplot noise1
 write pair_noise.raw frequency onoise_spectrum
+noise v(tail) vp dec 10 10k 100meg 1
+setplot noise3
+write pair_tail_noise.raw frequency onoise_spectrum
 .endc
 .end

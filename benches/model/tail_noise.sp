@@ -17,14 +17,22 @@ vcode4 code4 0 {vdd*(floor(tail_code/16)%2)}
 * TAIL HELD AT ITS OSCILLATING LEVEL
 * hsense turns the tail current into a node voltage for .noise, one volt an ampere
 xdac vdd 0 iref en done code0 code1 code2 code3 code4 tail krivco_tail_dac
-vtail tail 0 {v_tail}
+vtail tail 0 dc {v_tail} ac 0
 hsense sense 0 vtail 1
 
+* The noise run's inoise_spectrum refers the tail's noise to ibias, which gives the transfer from iref. The AC
+* run after it drives the tail alone for the DAC's output conductance.
 .control
+set num_threads=1
 op
 print i(vtail)
-noise v(sense) ibias dec 10 100k 20g 1
+noise v(sense) ibias dec 10 10k 20g 1
 setplot noise1
 write tail_noise.raw
+alter ibias acmag = 0
+alter vtail acmag = 1
+ac lin 1 1meg 1meg
+let g_out = -real(i(vtail))
+print g_out
 .endc
 .end
