@@ -138,3 +138,84 @@ def harmonics(time, value, start, stop, count):
         phasor = np.trapezoid(samples * np.exp(-1j * order * omega * (grid - first)), grid)
         found.append(2 * abs(phasor) / (last - first))
     return np.array(found)
+
+
+# FREQUENCY MODULATION
+
+def checked_waveform(time, value):
+    """time and value as one-dimensional float arrays of equal length, finite, with time increasing."""
+    try:
+        time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("the waveform is not numeric") from None
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError(f"time has shape {time.shape} and the waveform {value.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value
+
+
+def cycle_frequencies(time, value, start, stop):
+    """(centre time, frequency) of each whole cycle between rising zero crossings inside the window."""
+    time, value = checked_waveform(time, value)
+    edges = crossings(time, value, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasureError(f"no whole cycle between {start:.4g} and {stop:.4g} s: {edges.size} rising zero crossings")
+    return 0.5 * (edges[:-1] + edges[1:]), 1 / np.diff(edges)
+
+
+def sine_fit(time, value, frequency_hz, origin=0.0):
+    """In-phase and quadrature amplitudes of value against sin(2 pi f (t - origin)), fitted by least squares
+    together with a mean and a linear drift; returns (in_phase, quadrature, mean, drift, rms residual)."""
+    time, value = checked_waveform(time, value)
+    if not frequency_hz > 0:
+        raise MeasureError(f"a sine fit needs a positive frequency, not {frequency_hz:.4g} Hz")
+    if time.size < 8:
+        raise MeasureError(f"{time.size} samples are too few for a sine fit")
+    centre = 0.5 * (time[0] + time[-1])
+    angle = 2 * np.pi * frequency_hz * (time - origin)
+    basis = np.column_stack((np.sin(angle), np.cos(angle), np.ones_like(time), time - centre))
+    scale = np.abs(basis).max(axis=0)
+    solution, _, rank, _ = np.linalg.lstsq(basis / scale, value, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError(f"the sine at {frequency_hz:.4g} Hz cannot be told from a drift over {time.size} samples")
+    in_phase, quadrature, offset, drift = solution / scale
+    residual = value - basis @ (solution / scale)
+    return float(in_phase), float(quadrature), float(offset), float(drift), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def fm_deviation(time, value, modulation_hz, start, stop, origin=0.0, cycles_per_period=16):
+    """Frequency deviation of a differential carrier modulated at modulation_hz, from the periods between its rising
+    zero crossings in the window; the phase reference is sin(2 pi fm (t - origin)).
+
+    Every whole cycle gives one sample of the frequency at its centre. It averages the deviation over one carrier
+    period, which loses (pi fm / f)^2 / 6 of it, under 2e-4 while the carrier runs 100 times faster."""
+    time, value = checked_waveform(time, value)
+    if not modulation_hz > 0:
+        raise MeasureError(f"the modulation frequency must be positive, not {modulation_hz:.4g} Hz")
+    periods = (stop - start) * modulation_hz
+    if periods < 2:
+        raise MeasureError(f"the window holds {periods:.3g} modulation periods, fewer than two")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run "
+                           f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    centres, frequencies = cycle_frequencies(time, value, start, stop)
+    if centres.size < cycles_per_period * periods:
+        raise MeasureError(f"{centres.size} carrier cycles are too few for {periods:.3g} modulation periods "
+                           f"(at least {cycles_per_period} a period)")
+    gaps = np.diff(np.concatenate(([start], centres, [stop])))
+    if gaps.max() > 1 / (cycles_per_period * modulation_hz):
+        raise MeasureError(f"the carrier stops crossing zero for {gaps.max():.4g} s inside the window")
+    in_phase, quadrature, offset, drift, residual = sine_fit(centres, frequencies, modulation_hz, origin)
+    return {"in_phase": in_phase, "quadrature": quadrature, "mean": offset, "drift": drift, "residual": residual,
+            "cycles": int(centres.size)}
+
+
+def signed_deviation(in_phase, quadrature):
+    """Magnitude with the sign of the in-phase part, and the phase in degrees against a response of that sign
+    with no delay (negative when it lags)."""
+    sign = -1.0 if in_phase < 0 else 1.0
+    return sign * float(np.hypot(in_phase, quadrature)), float(np.degrees(np.arctan2(sign * quadrature, abs(in_phase))))
