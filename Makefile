@@ -5,7 +5,7 @@ GDS := $(CORE:%=build/gds/%.gds)
 FOLDED := $(CORE:%=build/extracted/%.folded.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all rtl layout extract pictures datasheet cal startup tune comparator model model-sweep logic flow crossings check test
+.PHONY: all rtl layout extract pictures datasheet cal startup tune comparator model model-sweep tail-fm logic flow crossings check test
 
 all: rtl extract
 
@@ -75,6 +75,28 @@ model-sweep: rtl extract
 	for pid in $$pids; do wait $$pid || echo "a model run failed or missed a row"; done
 	for corner in typical slow_cold fast_hot; do cat $(MODEL_SWEEP)-$$corner.log; done
 	python3 -m krivco.model_sweep $(MODEL_SWEEP) $(CODE_STEP)
+
+# Outside CI: the tail-current FM bench at each corner side by side, then each corner's deviation with its phase,
+# the modulation frequency and the landing code. TAIL_FM_CORNERS can name fewer corners.
+TAIL_FM := build/tail_fm
+TAIL_FM_CORNERS ?= typical slow_cold fast_hot
+
+tail-fm: rtl extract
+	rm -rf $(TAIL_FM)
+	mkdir -p $(TAIL_FM)
+	pids=; for corner in $(TAIL_FM_CORNERS); do \
+	  signoff sim $(CONFIG) tail_fm --corner $$corner --samples 0 --out $(TAIL_FM)/$$corner \
+	    > $(TAIL_FM)/$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(TAIL_FM_CORNERS); do \
+	  echo "$$corner:"; \
+	  grep -sE '^(df_di_mod_mhz_per_ma|df_di_mod_phase_deg|f_mod_mhz|landing_code) =' \
+	    $(TAIL_FM)/$$corner/spec/tail_fm/$$corner/command.log \
+	    || { echo "no figures, see $(TAIL_FM)/$$corner.log"; status=1; }; \
+	done; \
+	exit $$status
 
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: rtl extract

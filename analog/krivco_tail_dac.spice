@@ -26,8 +26,9 @@ XRF9 rf9 rf10 vss sky130_fd_pr__res_high_po w=0.35 l=90
 XRF10 rf10 gate vss sky130_fd_pr__res_high_po w=0.35 l=90
 * Low-threshold devices, because the line sits at 0.77 to 0.85 V: a standard pair gave 7.3 kohm at
 * slow_cold. Both are off by 0.8 V or more once done is high, so the line leaks well under 1 pA.
-XBN nbias done_n gate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.2 as=3.8 pd=23.28 ps=30.58 $ 670 ohm with XBP at slow_cold
-XBP nbias done gate vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=3.2 as=3.8 pd=23.28 ps=30.58
+* The gate node takes the two inner strips of each, 2.8 um2 of junction against 4.25 on the nbias side.
+XBN nbias done_n gate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=4.25 as=2.8 pd=31.7 ps=21.12 $ 670 ohm with XBP at slow_cold
+XBP nbias done gate vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=4.25 as=2.8 pd=31.7 ps=21.12
 XPI done_n done vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XNI done_n done vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
 

@@ -1,7 +1,69 @@
-import gdstk
+import math
 
-import parts
-from parts import LICON, cuts, label, mim, nfet, ptap, ptap_ring, rect, res_high_po, snap, via_stack
+from logic_rows import ISLAND_GAP, JUMPER, draw_bypass, draw_driver, draw_enable, jumper, via_on_line
+from parts import CUT, LICON, SLOT, cuts, label, mim, nfet, ptap, ptap_ring, rect, snap, via_stack
+
+# CURRENT LIMITS
+# The kit's average limits hold at Tj = 90 C, in mA per um of width for metal and mA per cut for vias. The IP
+# runs to 100 C, so every limit is derated for equal life by Black's equation, MTTF ~ J^-2 exp(Ea / kT), with
+# Ea = 0.9 eV for the aluminium wiring: J(100 C) = 0.68 J(90 C). The kit gives no figure for li1 and licon.
+KIT_LIMIT = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8, "mcon": 0.36, "via1": 0.29, "via2": 0.48,
+             "via3": 0.48}
+ACTIVATION = 0.9  # eV
+BOLTZMANN = 8.617e-5  # eV/K
+DERATE = math.exp(-ACTIVATION / (2 * BOLTZMANN) * (1 / 363.15 - 1 / 373.15))
+
+# A met2 track under met3 of its own width, joined by via2 all along, shares its current by sheet conductance
+SHEET = {"met2": 0.125, "met3": 0.047}  # ohm/sq
+MET3_SHARE = SHEET["met2"] / (SHEET["met2"] + SHEET["met3"])
+
+FULL_SCALE_MA = 16.0
+UNIT_MA = FULL_SCALE_MA / 31
+REF_MA = 0.1
+STRIP_METAL = 0.26
+
+RATINGS = {}
+
+
+def rate(name, layer, size, current):
+    """Records the current that a wire of width size (um) or a group of size cuts carries; keeps the worst."""
+    if size <= 0:
+        raise ValueError(f"{name}: nothing drawn to carry {current:.3f} mA")
+    ratio = current / (KIT_LIMIT[layer] * DERATE * size)
+    if ratio > RATINGS.get(name, (0,))[0]:
+        RATINGS[name] = (ratio, layer, size, current)
+
+
+def fit(length, size, space, margin):
+    """How many cuts parts.cuts puts along a length."""
+    if length - 2 * margin < size - 1e-6:
+        return 0
+    return int((length - 2 * margin - size) / (size + space) + 1e-6) + 1
+
+
+def stack(cell, x0, y0, x1, y1, bottom, top):
+    """parts.via_stack over the box; returns the cuts of each via layer."""
+    via_stack(cell, x0, y0, x1, y1, bottom, top)
+    names = {("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+    order = ["met1", "met2", "met3", "met4"]
+    layers = order[order.index(bottom):order.index(top) + 1]
+    counts = {}
+    for lower, upper in zip(layers, layers[1:]):
+        name = names[(lower, upper)]
+        size, space, margin = CUT[name]
+        counts[name] = fit(x1 - x0, size, space, margin) * fit(y1 - y0, size, space, margin)
+    return counts
+
+
+def strip_cuts(cell, centre, low, high, box):
+    """via1 from a strip to a track, inside the strip's met1 (box is the device's); returns the cuts."""
+    low, high = max(low, box[1] + 0.02), min(high, box[3] - 0.02)
+    return cuts(cell, "via1", centre - 0.13, low, centre + 0.13, high, 0.15, 0.17, 0.055, 0.085)
+
+
+def strip_mcons(w):
+    return fit(w, 0.17, 0.19, 0.1)
+
 
 # UNIT ARRAY
 UNIT_W = 5.16  # finger of the 51.6/0.5 unit
@@ -9,6 +71,7 @@ REF_W = 5.0  # finger of the 5/0.5 reference halves
 UNIT_L = 0.5
 SLOT_FINGERS = 10
 SLOT_GAP = 0.6
+SLOT_WIDTH = 2 * (0.06 + LICON + 0.055) + SLOT_FINGERS * UNIT_L + (SLOT_FINGERS - 1) * (LICON + 0.11)
 ROW_PITCH = 6.4
 
 # Point-symmetric placement about the centre slot, which holds both reference fingers; only the single LSB unit
@@ -23,95 +86,106 @@ PLAN = [
     "DDDDDDDDD",
 ]
 
-# Row tracks on met2 over the fingers, bottom to top, with their widths
-TRACKS = [("vss", 0.5), ("nbias", 0.4), ("d0", 0.4), ("d1", 0.4), ("d2", 0.45), ("d3", 0.55), ("d4", 0.8)]
-TRACK_SPACE = 0.2
+# Row tracks on met2 over the fingers, bottom to top, each row with only its own nets
+ROW_TRACKS = {
+    "vss": 2.0,  # 3.61 mA of seven units, fed from both ends
+    "vss_centre": 0.9,  # 1.65 mA of three units and the reference
+    "nbias": 0.4,  # 0.1 mA
+    "d4": 1.2,  # 2.06 mA of four units
+    "d3": 0.6,  # 1.03 mA of two units
+    "d2": 0.6,  # 1.03 mA of two units
+    "d1": 0.4,  # 0.52 mA
+    "d0": 0.4,  # 0.52 mA
+}
+TRACK_BOTTOM = 0.08  # inside the strips' met1, which starts 0.02 over the diffusion
+TRACK_SPACE = 0.18  # met2 needs 0.14; the top track then ends 0.14 under the gate strap
+# The centre row carries less than half of another row's current, so its rail is narrowed in proportion: every
+# row then rises alike along its length, and the reference rises with the units around it. Its nbias track
+# stays level with the bypass gate's.
+TRACK_FLOOR = {"nbias": 2.18}  # where it sits over a full rail
 
-# SWITCHES AND DUMP REPLICAS
-SWITCH_W = 5.0  # 15 um a unit in three fingers
-SWITCH_L = 0.15
-
-
-def mos(cell, kind, x, y, w, l, strips, gates, top=(), bottom=()):
-    """nfet when kind is "n"; for "p" the same fingers with psdm in an nwell that the caller draws."""
-    if kind == "n":
-        return nfet(cell, x, y, w, l, strips, gates, top, bottom)
-
-    # A poly contact keeps 0.235 um from p+ diffusion (licon.9), more than the n side's bar gap
-    saved = parts.BAR_GAP
-    parts.BAR_GAP = 0.24
-    try:
-        device = nfet(cell, x, y, w, l, strips, gates, top, bottom)
-    finally:
-        parts.BAR_GAP = saved
-
-    # parts.nfet marks the diffusion nsdm; the pfet's goes to psdm in its place
-    x0, y0, x1, y1 = device["box"]
-    box = [snap(value) for value in (x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)]
-    for polygon in list(cell.polygons):
-        if (polygon.layer, polygon.datatype) == parts.LAYER["nsdm"]:
-            (a, b), (c, d) = polygon.bounding_box()
-            if max(abs(a - box[0]), abs(b - box[1]), abs(c - box[2]), abs(d - box[3])) < 1e-6:
-                cell.remove(polygon)
-    rect(cell, "psdm", *box)
-    return device
+# Contact resistance of a strip from the diffusion to met2, per cut (the kit's Magic figures, ohm)
+CONTACT_OHMS = {"licon": 185.0, "mcon": 9.3, "via1": 4.5}
 
 
-def _stack_tracks(bottom, tracks, space):
-    """(low, high) of each net's track, stacked upwards from bottom."""
+def _stack_tracks(bottom, tracks, space, floor=None):
+    """(low, high) of each net's track, stacked upwards from bottom; floor gives some nets a lowest place."""
+    start = bottom
     positions = {}
     for net, width in tracks:
+        if floor and net in floor:
+            bottom = max(bottom, start + floor[net])
         positions[net] = (snap(bottom), snap(bottom + width))
         bottom += width + space
     return positions
-
-
-def _strip_via(cell, centre, y0, y1):
-    cuts(cell, "via1", centre - 0.13, y0, centre + 0.13, y1, 0.15, 0.17, 0.055, 0.085)
 
 
 def _pad_via(cell, x0, y0, x1, y1):
     cuts(cell, "via1", x0, y0, x1, y1, 0.15, 0.17, 0.085, 0.055)
 
 
+def _unit_currents(strips, gates, active):
+    """Current of each strip, the sum of the active fingers beside it."""
+    currents = []
+    for index in range(len(strips)):
+        fingers = [finger for finger in (index - 1, index) if 0 <= finger < len(gates)]
+        currents.append(sum(active.get(gates[finger], 0.0) for finger in fingers))
+    return currents
+
+
 def draw_array(cell, x, y):
-    """The unit array with its row tracks; returns the track ends and the gate straps."""
-    slot_width = 2 * (0.06 + LICON + 0.055) + SLOT_FINGERS * UNIT_L + (SLOT_FINGERS - 1) * (LICON + 0.11)
-    pitch = slot_width + SLOT_GAP
+    """The unit array with its row tracks' vias; returns each row's tracks, strip ends and sources."""
+    pitch = SLOT_WIDTH + SLOT_GAP
     rows = []
     for index, plan in enumerate(reversed(PLAN)):
         row_y = y + index * ROW_PITCH
-        tracks = _stack_tracks(row_y + 0.2, TRACKS, TRACK_SPACE)
-        used = {"vss"}
-        straps = []
+        nets = ["vss"] + (["nbias"] if "R" in plan else []) + [f"d{bit}" for bit in range(4, -1, -1)
+                                                               if str(bit) in plan]
+        widths = [(net, ROW_TRACKS["vss_centre" if net == "vss" and "R" in plan else net]) for net in nets]
+        tracks = _stack_tracks(row_y + TRACK_BOTTOM, widths, TRACK_SPACE, TRACK_FLOOR)
+        straps, sources, ends = [], [], {}
         for column, kind in enumerate(plan):
             slot_x = x + column * pitch
             if kind.isdigit():
-                net = "d" + kind
-                used.add(net)
-                strips = ["vss", net] * (SLOT_FINGERS // 2) + ["vss"]
-                device = nfet(cell, slot_x, row_y, UNIT_W, UNIT_L, strips, ["gate"] * SLOT_FINGERS, top={"gate"})
+                strips = ["vss", "d" + kind] * (SLOT_FINGERS // 2) + ["vss"]
+                gates = ["gate"] * SLOT_FINGERS
+                device = nfet(cell, slot_x, row_y, UNIT_W, UNIT_L, strips, gates, top={"gate"})
+                currents = _unit_currents(strips, gates, {"gate": UNIT_MA / SLOT_FINGERS})
+                owner = "unit"
             elif kind == "R":
-                used.add("nbias")
                 strips = ["vss"] * 5 + ["nbias"] + ["vss"] * 5
                 gates = ["dummy"] * 4 + ["nbias"] * 2 + ["dummy"] * 4
                 # Top-aligned with the units, so the pads line up under the gate strap
                 device = nfet(cell, slot_x, row_y + UNIT_W - REF_W, REF_W, UNIT_L, strips, gates,
                               top={"dummy", "nbias"})
+                currents = _unit_currents(strips, gates, {"nbias": REF_MA / 2})
+                owner = "reference"
                 # One npc over the three bars, whose own would stand too close
                 bar_low = min(bar[3] for bar in device["bars"])
                 bar_high = max(bar[5] for bar in device["bars"])
                 rect(cell, "npc", device["bars"][0][2] - 0.02, bar_low - 0.05, device["bars"][-1][4] + 0.02,
                      bar_high + 0.05)
             else:
-                device = nfet(cell, slot_x, row_y, UNIT_W, UNIT_L, ["vss"] * (SLOT_FINGERS + 1),
-                              ["dummy"] * SLOT_FINGERS, top={"dummy"})
+                strips = ["vss"] * (SLOT_FINGERS + 1)
+                device = nfet(cell, slot_x, row_y, UNIT_W, UNIT_L, strips, ["dummy"] * SLOT_FINGERS,
+                              top={"dummy"})
+                currents = [0.0] * len(strips)
+                owner = None
             box = device["box"]
+            licons = fit(box[3] - box[1], LICON, 0.17, 0.06)
 
             # Strips to their tracks
-            for net, centre in device["strips"]:
-                low, high = tracks[net]
-                _strip_via(cell, centre, low, high)
+            for (net, centre), current in zip(device["strips"], currents):
+                count = strip_cuts(cell, centre, *tracks[net], box)
+                rate("via1, unit strip to its row track", "via1", count, current)
+                rate("met1, unit strip", "met1", STRIP_METAL, current)
+                rate("mcon, unit strip", "mcon", strip_mcons(box[3] - box[1]), current)
+                low, high = ends.get(net, (centre, centre))
+                ends[net] = (min(low, centre), max(high, centre))
+                if owner and net == "vss" and current > 0:
+                    ohms = (CONTACT_OHMS["licon"] / licons + CONTACT_OHMS["mcon"] / strip_mcons(box[3] - box[1])
+                            + CONTACT_OHMS["via1"] / count)
+                    sources.append((centre, current, (owner, column), ohms))
 
             # Dummy and diode gates down to the strip under their pad
             for net, side, pad_x0, pad_y0, pad_x1, pad_y1 in device["bars"]:
@@ -133,20 +207,60 @@ def draw_array(cell, x, y):
         strap_y1 = snap(row_y + UNIT_W + 0.45)
         for pad in straps:
             _pad_via(cell, pad[0], pad[1], pad[2], pad[3])
-        rows.append({"y": row_y, "tracks": {net: tracks[net] for net in used}, "strap": (strap_y0, strap_y1)})
+        units = {net: plan.count(net[1]) for net in nets if net.startswith("d")}
+        rows.append({"y": row_y, "tracks": tracks, "strap": (strap_y0, strap_y1), "ends": ends,
+                     "sources": sources, "units": units})
     right = x + len(PLAN[0]) * pitch - SLOT_GAP
     return {"rows": rows, "box": (x, y, snap(right), snap(y + (len(PLAN) - 1) * ROW_PITCH + UNIT_W + 0.45))}
+
+
+def source_rise(rows, feeds):
+    """First-order rise of each unit's and the reference's sources, in mV: the rail, grounded at both feeds,
+    and each strip's contacts."""
+    left, right = feeds
+    length = right - left
+    rise = {}
+    for row in rows:
+        low, high = row["tracks"]["vss"]
+        ohms = SHEET["met2"] / (high - low)  # a micron of rail
+        sources = row["sources"]
+
+        def volts(x):
+            total = 0.0
+            for s, current, *_ in sources:
+                a, b = min(x, s), max(x, s)
+                total += current * ohms * (a - left) * (right - b) / length
+            return total
+
+        weights = {}
+        for s, current, owner, contacts in sources:
+            key = (row["y"], owner)
+            weighted, total = weights.get(key, (0.0, 0.0))
+            weights[key] = (weighted + current * (volts(s) + current * contacts), total + current)
+        for (_, (owner, _)), (weighted, total) in weights.items():
+            rise.setdefault(owner, []).append(weighted / total)
+    return rise
 
 
 # SWITCH ROW
 # Per copy of one unit: three tail fingers, three dump fingers and two replica fingers, strips T (tail), D (the
 # bit's drain), U (its dump node) and V (vdd). Odd copies are mirrored so neighbours share their end strip and
 # every gate bar spans at least two fingers.
+SWITCH_W = 5.0  # 15 um a unit in three fingers
+SWITCH_L = 0.15
 COPY = [("T", "D", "on"), ("D", "T", "on"), ("T", "D", "on"), ("D", "U", "off"), ("U", "D", "off"),
         ("D", "U", "off"), ("U", "V", "dump_gate"), ("V", "U", "dump_gate")]
-SWITCH_TRACKS = [("V", 1.0), ("U", 0.8), ("D", 1.0), ("T", 1.2)]
-SWITCH_TRACK_SPACE = 0.3
 SEGMENT_GAP = 2.0
+
+# Tracks from the bottom of the fingers. U and V lie over the fingers, so a strip's current splits above and
+# below them; T and D lie under the fingers on the strips' met1 carried down.
+SWITCH_TRACKS = {
+    "D": (-3.2, -2.0),  # a copy's 0.52 mA; the bit's met3 sheet feeds it by via2 all along
+    "T": (-1.6, -0.5),  # a copy's 0.52 mA; via2 and via3 all along to the met4 band
+    "V": (0.05, 3.2),  # met2 and met3, 16 mA at code 0 from the port at the right end
+    "U": (3.5, 4.95),  # a copy's 0.52 mA between its off and replica fingers
+}
+TAIL_BAND = (-1.6, 4.95)  # met4, 16 mA at code 31
 
 
 def _segment_fingers(bit):
@@ -161,24 +275,51 @@ def _segment_fingers(bit):
     return strips, gates
 
 
+def _switch_currents(strips, gates):
+    """Each strip's current with the bit on (tail fingers) or off (dump and replica fingers), the larger."""
+    on = _unit_currents(strips, gates, {"on": UNIT_MA / 3})
+    off = _unit_currents(strips, gates, {"off": UNIT_MA / 3, "dump_gate": UNIT_MA / 2})
+    return [max(a, b) for a, b in zip(on, off)]
+
+
 def draw_switches(cell, x, y, order=(4, 3, 2, 1, 0)):
     """One row of steering switches and dump replicas, a segment a bit; gate bars face up."""
-    tracks = _stack_tracks(y + 0.05, SWITCH_TRACKS, SWITCH_TRACK_SPACE)
+    tracks = {letter: (snap(y + low), snap(y + high)) for letter, (low, high) in SWITCH_TRACKS.items()}
     segments = {}
     cursor = x
     for bit in order:
+        current = 2 ** bit * UNIT_MA
         strips, gates = _segment_fingers(bit)
         names = {"T": "tail", "D": f"d{bit}", "U": f"dump{bit}", "V": "vdd"}
         gate_names = {"on": f"on{bit}", "off": f"off{bit}", "dump_gate": "dump_gate"}
         device = nfet(cell, cursor, y, SWITCH_W, SWITCH_L, [names[s] for s in strips],
                       [gate_names[g] for g in gates], top=set(gate_names.values()))
         box = device["box"]
-        for (net, centre), letter in zip(device["strips"], strips):
-            _strip_via(cell, centre, *tracks[letter])
+        for (net, centre), letter, strip_current in zip(device["strips"], strips, _switch_currents(strips, gates)):
+            low, high = tracks[letter]
+            if high < y:
+                rect(cell, "met1", centre - 0.13, low, centre + 0.13, y + 0.1)
+                outside = strip_current
+            else:
+                outside = strip_current * max(low - y, y + SWITCH_W - high) / SWITCH_W
+            count = cuts(cell, "via1", centre - 0.13, low, centre + 0.13, high, 0.15, 0.17, 0.055, 0.085)
+            rate(f"via1, switch {letter} strip to its track", "via1", count, strip_current)
+            rate(f"met1, switch {letter} strip beyond its track", "met1", STRIP_METAL, outside)
+            rate("mcon, switch strip", "mcon", strip_mcons(SWITCH_W), strip_current)
         bar_low = min(bar[3] for bar in device["bars"])
         bar_high = max(bar[5] for bar in device["bars"])
         rect(cell, "npc", box[0] - 0.02, bar_low - 0.05, box[2] + 0.02, bar_high + 0.05)
-        segments[bit] = {"box": box, "bars": device["bars"], "strips": device["strips"]}
+
+        # Tracks of the segment; T reaches the tail band through its own met3
+        for letter in ("D", "T", "U"):
+            rect(cell, "met2", box[0] - 0.1, tracks[letter][0], box[2] + 0.1, tracks[letter][1])
+            rate(f"met2, switch {letter} track", "met2", tracks[letter][1] - tracks[letter][0], UNIT_MA)
+        counts = stack(cell, box[0], tracks["T"][0], box[2], tracks["T"][1], "met2", "met4")
+        rate("via2, switch tail track", "via2", counts["via2"], current)
+        rate("via3, switch tail track", "via3", counts["via3"], current)
+        replicas = cuts(cell, "via2", box[0], tracks["V"][0], box[2], tracks["V"][1], 0.2, 0.2, 0.085)
+        rate("via2, switch vdd track", "via2", replicas, current)
+        segments[bit] = {"box": box, "bars": device["bars"], "current": current}
         cursor = box[2] + SEGMENT_GAP
     return {"segments": segments, "tracks": tracks, "box": (x, y, snap(cursor - SEGMENT_GAP), y + SWITCH_W)}
 
@@ -188,6 +329,10 @@ def draw_switches(cell, x, y, order=(4, 3, 2, 1, 0)):
 # meet the same lines. Bit 4's pull-down is two 4 um fingers whose outer drains are joined on met2.
 PULL_DOWN = {0: (2.0, 1), 1: (2.0, 1), 2: (2.0, 1), 3: (4.0, 1), 4: (4.0, 2)}
 FOLLOWER_W = 1.0
+
+
+def _strip_via(cell, centre, y0, y1):
+    cuts(cell, "via1", centre - 0.13, y0, centre + 0.13, y1, 0.15, 0.17, 0.055, 0.085)
 
 
 def draw_cancel_row(cell, x, y, v_track, vss_track):
@@ -223,230 +368,88 @@ def draw_cancel_row(cell, x, y, v_track, vss_track):
     return {"pads": pads, "drops": drops, "right": snap(cursor - 1.2)}
 
 
-# LOGIC ROWS
-ISLAND_GAP = 0.6
+# GATE-LINE FILTER
+# XRF0 to XRF10 lie flat and stacked from the top down, in series by met1 bridges at alternate ends, so XRF0's
+# left head is nbias and XRF10's right head the gate. They share one rpm, psdm and npc.
+RES_W = 0.35
+RES_L = 90.0
+RES_COUNT = 11
+RES_PITCH = 0.6  # poly 0.25 apart, over the 0.21 that a precision resistor keeps from its neighbour
+RES_HEAD = SLOT[1] + 0.08
 
 
-def draw_islands(cell, kind, x, y, islands, align):
-    """Single devices or short groups side by side, bars towards the channel (down for p, up for n).
+def draw_filter(cell, x, y):
+    """The strips with the lowest (XRF10) at y and the heads' left end at x; returns the nbias and gate pads."""
+    length = RES_L + 2 * RES_HEAD
+    pads = []
+    for index in range(RES_COUNT):
+        low = y + (RES_COUNT - 1 - index) * RES_PITCH
+        rect(cell, "poly", x, low, x + length, low + RES_W)
+        rect(cell, "polyres", x + RES_HEAD, low, x + RES_HEAD + RES_L, low + RES_W)
+        heads = []
+        for start in (x + 0.08, x + RES_HEAD + RES_L):
+            middle = low + RES_W / 2
+            rect(cell, "licon", start, middle - SLOT[0] / 2, start + SLOT[1], middle + SLOT[0] / 2)
+            pad = (snap(start - 0.08), snap(low), snap(start + SLOT[1] + 0.08), snap(low + RES_W))
+            rect(cell, "li", *pad)
+            cuts(cell, "mcon", *pad, 0.17, 0.19, 0.06, 0.09)
+            rect(cell, "met1", *pad)
+            heads.append(pad)
+        pads.append(heads)
+    top = y + (RES_COUNT - 1) * RES_PITCH + RES_W
+    rect(cell, "rpm", x - 0.2, y - 0.46, x + length + 0.2, top + 0.46)
+    rect(cell, "psdm", x - 0.2, y - 0.46, x + length + 0.2, top + 0.46)
+    rect(cell, "npc", x - 0.095, y - 0.095, x + length + 0.095, top + 0.095)
 
-    Each island is (w, l, strips, gates); align "top" keeps the tops level and "bottom" the bottoms. Returns the
-    strips (net, x, y0, y1), the pads (net, x0, y0, x1, y1) and the right edge.
-    """
-    tallest = max(island[0] for island in islands)
-    strips, pads = [], []
-    cursor = x
-    for w, l, nets, gates in islands:
-        bottom = y + (tallest - w if align == "top" else 0)
-        if kind == "p":
-            device = mos(cell, "p", cursor, bottom, w, l, nets, gates, bottom=set(gates))
-        else:
-            device = mos(cell, "n", cursor, bottom, w, l, nets, gates, top=set(gates))
-        box = device["box"]
-        for net, centre in device["strips"]:
-            strips.append((net, centre, box[1], box[3]))
-        for net, side, x0, y0, x1, y1 in device["bars"]:
-            pads.append((net, x0, y0, x1, y1))
-        if len(set(gates)) > 1:
-            bar_low = min(bar[3] for bar in device["bars"])
-            bar_high = max(bar[5] for bar in device["bars"])
-            rect(cell, "npc", box[0] - 0.02, bar_low - 0.05, box[2] + 0.02, bar_high + 0.05)
-        cursor = box[2] + ISLAND_GAP
-    return {"strips": strips, "pads": pads, "right": snap(cursor - ISLAND_GAP), "height": tallest}
-
-
-def nwell(cell, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=64, datatype=20))
-
-
-def ntap(cell, x0, y0, x1, y1):
-    """A contacted n+ tap strip with li and met1, inside an nwell that the caller draws."""
-    rect(cell, "tap", x0, y0, x1, y1)
-    rect(cell, "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    rect(cell, "li", x0, y0, x1, y1)
-    cuts(cell, "licon", x0, y0, x1, y1, LICON, 0.17, 0.12, (y1 - y0 - LICON) / 2)
-    cuts(cell, "mcon", x0, y0, x1, y1, 0.17, 0.19, 0.06)
-    rect(cell, "met1", x0, y0, x1, y1)
-
-
-# Logic block geometry, from the bottom of the n row
-N_HEIGHT = 4.0
-LINE = 0.3
-P_BOTTOM = 8.1
-P_HEIGHT = 4.0
-JUMPER = 0.26
-
-
-def _jumper(cell, x, y0, y1):
-    rect(cell, "met1", x - JUMPER / 2, y0, x + JUMPER / 2, y1)
-
-
-def _via_on_line(cell, x, low, high):
-    cuts(cell, "via1", x - JUMPER / 2, low, x + JUMPER / 2, high, 0.15, 0.17, 0.055, 0.075)
-
-
-def draw_logic(cell, x, y, p_islands, n_islands, p_tracks, n_tracks, lines, jumpers, down=()):
-    """A p row over an n row with a channel of gate lines between them.
-
-    p_tracks and n_tracks map a net to its met2 track (offsets within the row); lines maps a net to its channel
-    line. jumpers lists the nets whose p and n tracks meet on a met1 jumper between the two regions, down the
-    nets whose jumper also runs below the block. Returns the jumper positions and the block's extent.
-    """
-    # P REGION, LEFT
-    p_y = y + P_BOTTOM
-    p = draw_islands(cell, "p", x, p_y, p_islands, "top")
-    p_right = p["right"]
-    rect(cell, "psdm", x - 0.125, p_y - 0.125, p_right + 0.125, p_y + P_HEIGHT + 0.125)
-
-    # JUMPER ZONE
-    jumper_x = {}
-    cursor = p_right + 0.6
-    for net in jumpers:
-        jumper_x[net] = snap(cursor + JUMPER / 2)
-        cursor += 0.9
-    n_x = snap(cursor + 0.3)
-
-    # N REGION, RIGHT
-    n = draw_islands(cell, "n", n_x, y, n_islands, "bottom")
-    n_right = n["right"]
-    rect(cell, "nsdm", n_x - 0.125, y - 0.125, n_right + 0.125, y + N_HEIGHT + 0.125)
-
-    # STRIPS TO TRACKS
-    # Supply strips reach their rail directly: vdd up to the tap above, vss down through the rail's contacts
-    rail_p = (p_y + P_HEIGHT + 0.3, p_y + P_HEIGHT + 0.59)
-    rail_n = (y - 0.9, y - 0.61)
-    for net, centre, low, high in p["strips"]:
-        if net == "vdd":
-            rect(cell, "met1", centre - 0.13, high - 0.1, centre + 0.13, rail_p[0] + 0.05)
-        elif net in p_tracks:
-            a, b = p_tracks[net]
-            _strip_via(cell, centre, p_y + a, p_y + b)
-    for net, centre, low, high in n["strips"]:
-        if net in n_tracks:
-            a, b = n_tracks[net]
-            _strip_via(cell, centre, y + a, y + b)
-
-    # Bridges for the stack nodes between neighbouring islands
-    bridge = {}
-    for net, centre, low, high in n["strips"]:
-        if net.startswith("mid") or net.startswith("low"):
-            bridge.setdefault(net, []).append(centre)
-    for net, centres in bridge.items():
-        if len(centres) == 2:
-            rect(cell, "met1", min(centres) - 0.13, y + 0.05, max(centres) + 0.13, y + 0.35)
-
-    # TRACKS
-    left = x - 0.3
-    right = n_right + 0.3
-    for net, (a, b) in p_tracks.items():
-        end = jumper_x.get(net, p_right)
-        rect(cell, "met2", x - 0.1, p_y + a, end + 0.2, p_y + b)
-        if net in jumper_x:
-            _via_on_line(cell, end, p_y + a, p_y + b)
-    for net, (a, b) in n_tracks.items():
-        if net == "vss":
-            rect(cell, "met2", left, y + a, right, y + b)
-            continue
-        start = jumper_x.get(net, n_x)
-        rect(cell, "met2", start - 0.2, y + a, n_right + 0.1, y + b)
-        if net in jumper_x:
-            _via_on_line(cell, start, y + a, y + b)
-
-    # CHANNEL LINES AND GATE JUMPERS
-    line_y = {net: (y + offset, y + offset + LINE) for net, offset in lines.items()}
-    for net, (low, high) in line_y.items():
-        rect(cell, "met2", left, low, right, high)
-    for net, x0, y0, x1, y1 in p["pads"]:
-        middle = (x0 + x1) / 2
-        low, high = line_y[net]
-        _jumper(cell, middle, low - 0.05, y0 + 0.05)
-        _via_on_line(cell, middle, low, high)
-    for net, x0, y0, x1, y1 in n["pads"]:
-        middle = (x0 + x1) / 2
-        low, high = line_y[net]
-        _jumper(cell, middle, y1 - 0.05, high + 0.05)
-        _via_on_line(cell, middle, low, high)
-    for net, position in jumper_x.items():
-        bottom = y + n_tracks[net][0] - 0.05
-        if net in down:
-            bottom = y - 2.0
-        _jumper(cell, position, bottom, p_y + p_tracks[net][1] + 0.05)
-        if net in line_y:
-            _via_on_line(cell, position, *line_y[net])
-
-    # WELL AND RAILS
-    nwell(cell, x - 0.18 - 0.2, p_y - 0.18 - 0.2, p_right + 0.38, rail_p[1] + 0.38)
-    ntap(cell, x, rail_p[0], p_right, rail_p[1])
-    ptap(cell, left, rail_n[0], right, rail_n[1], metal="li")
-    for net, centre, low, high in n["strips"]:
-        if net == "vss":
-            rect(cell, "met1", centre - 0.13, rail_n[0], centre + 0.13, low + 0.1)
-            cuts(cell, "mcon", centre - 0.13, rail_n[0], centre + 0.13, rail_n[1], 0.17, 0.19, 0.045, 0.06)
-    return {"jumpers": jumper_x, "lines": line_y, "box": (left, rail_n[0], right, rail_p[1] + 0.38),
-            "rail_p": (x, rail_p[0], p_right, rail_p[1]), "rail_n": rail_n, "p_right": p_right, "n_x": n_x}
-
-
-def draw_driver(cell, x, y, bit):
-    code = f"code{bit}"
-    p_islands = [
-        (4.0, 0.15, ["vdd", "on", "vdd", "on", "vdd"], ["sel_n", "sel_n", "off", "off"]),
-        (1.0, 0.15, ["vdd", "off", "vdd", "off", "vdd", "off", "vdd"], ["code", "code", "en", "en", "on", "on"]),
-        (1.0, 0.15, ["vdd", "sel_n"], ["code"]),
-        (1.0, 0.15, ["sel_n", "vdd"], ["en"]),
-    ]
-    n_islands = [
-        (4.0, 0.15, ["on", "mid_on"], ["sel_n"]),
-        (4.0, 0.15, ["mid_on", "vss"], ["off"]),
-        (4.0, 0.15, ["vss", "low_off"], ["on"]),
-        (4.0, 0.15, ["low_off", "mid_off"], ["en"]),
-        (4.0, 0.15, ["mid_off", "off"], ["code"]),
-        (1.0, 0.15, ["sel_n", "mid_sel"], ["code"]),
-        (1.0, 0.15, ["mid_sel", "vss"], ["en"]),
-    ]
-    p_tracks = {"sel_n": (3.55, 3.89), "off": (3.05, 3.39), "on": (2.0, 2.34)}
-    n_tracks = {"vss": (0.08, 0.42), "sel_n": (0.6, 0.94), "on": (1.6, 1.94), "off": (2.5, 2.84)}
-    lines = {"code": 4.6, "en": 5.2, "sel_n": 5.8, "on": 6.4, "off": 7.0}
-    return draw_logic(cell, x, y, p_islands, n_islands, p_tracks, n_tracks, lines, ["sel_n", "on", "off"],
-                      down=("on", "off"))
-
-
-def draw_enable(cell, x, y):
-    p_islands = [
-        (4.0, 0.15, ["vdd", "en_n"], ["en"]),
-        (2.5, 0.4, ["vdd", "dump_gate"], ["en_n"]),
-        (2.5, 0.4, ["vdd", "en_late"], ["en_n"]),
-    ]
-    n_islands = [
-        (2.5, 0.15, ["en_n", "vss"], ["en"]),
-        (4.0, 0.15, ["dump_gate", "vss"], ["en_n"]),
-        (2.5, 0.15, ["en_late", "vss"], ["en_n"]),
-    ]
-    p_tracks = {"en_late": (2.14, 2.48), "dump_gate": (2.68, 3.02), "en_n": (3.22, 3.56)}
-    n_tracks = {"vss": (0.08, 0.42), "en_n": (0.58, 0.92), "dump_gate": (1.08, 1.42), "en_late": (1.58, 1.92)}
-    lines = {"en": 5.2, "en_n": 5.8}
-    return draw_logic(cell, x, y, p_islands, n_islands, p_tracks, n_tracks, lines,
-                      ["en_n", "dump_gate", "en_late"], down=("en_n", "dump_gate"))
+    # Series bridges: XRF(k) meets XRF(k+1) on the right for even k, on the left for odd k
+    for index in range(RES_COUNT - 1):
+        side = 1 if index % 2 == 0 else 0
+        upper, lower = pads[index][side], pads[index + 1][side]
+        rect(cell, "met1", upper[0], lower[1], upper[2], upper[3])
+    return {"nbias": pads[0][0], "gate": pads[-1][1], "top": snap(top)}
 
 
 # FLOORPLAN
 RING = 0.29
-ARRAY_X = 9.5
-ARRAY_Y = 2.0
-D_BUS = {"d4": (2.9, 4.1), "d3": (4.5, 5.3), "d2": (5.7, 6.3), "d1": (6.7, 7.3), "d0": (7.7, 8.3)}
-VSS_BUS = (0.4, 2.4)  # met3, collects the row tracks
-D_LINE = {"d0": (62.0, 62.5), "d1": (62.8, 63.3), "d2": (63.6, 64.1), "d3": (64.4, 65.2), "d4": (65.5, 66.7)}
-SWITCH_X = 1.5
-SWITCH_Y = 68.0
-SWITCH_LINES = ["dump_gate", "on4", "off4", "on3", "off3", "on2", "off2", "on1", "off1", "on0", "off0", "en_n"]
-SWITCH_LINE_Y = 73.8
-LOGIC_Y = 84.2
-DRIVER_PITCH = 22.5
-ENABLE_X = 119.0
+# met3 columns that carry each bit's drains up the left edge, outermost first so that each turns right under
+# the switch row without crossing another; widths give four via2 to each row's 1.03 mA tracks
+D_COLUMN = {
+    "d4": (0.8, 3.0),  # 8.26 mA
+    "d3": (3.4, 5.0),  # 4.13 mA
+    "d2": (5.4, 7.0),  # 2.06 mA
+    "d1": (7.4, 8.2),  # 1.03 mA
+    "d0": (8.6, 9.4),  # 0.52 mA
+}
+NBIAS_RISER = (1.2, 1.6)  # met1 under the d4 column, from the centre row down to XRF0
+PLATE_MARGIN = 1.9  # plate beyond capm: 0.15 clear of it (capm.8), then the rails' via2
+ARRAY_X = 12.0  # plate margin and 0.5 clear of the d0 column
+ARRAY_Y = 9.5  # 1.25 over the top strip of the filter, more than its 0.525 from n+ diffusion
+BAND_Y = 1.9  # lowest strip, whose rpm keeps clear of the plate's ring tabs up to 1.1
+CAPM_Y = 1.2  # capm over the filter and the array; the ring tabs meet the plate below it
 MIM_LINE = (78.0, 60.0)  # XCF
+LINE_BASE = CAPM_Y + MIM_LINE[1] + 1.4  # unrelated met3 keeps 1.34 from capm (capm.11)
+# met3 lines from the columns to the segments, from LINE_BASE; the line of the segment further left lies higher,
+# and bit 4's column runs straight into its sheet
+D_LINE = {
+    "d0": (0.0, 0.4),  # 0.52 mA
+    "d1": (0.8, 1.2),  # 1.03 mA
+    "d2": (1.6, 2.2),  # 2.06 mA
+    "d3": (2.6, 3.8),  # 4.13 mA
+    "d4": (4.2, None),
+}
+SWITCH_X = 1.5  # bit 4's segment over its own column
+SWITCH_Y = LINE_BASE + 8.4  # bit 4's sheet 2.2 tall, 8.26 mA, under the D track
+SWITCH_LINES = ["dump_gate", "on4", "off4", "on3", "off3", "on2", "off2", "on1", "off1", "on0", "off0", "en_n"]
+SWITCH_LINE_Y = SWITCH_Y + 5.8  # above the gate bars
+LOGIC_Y = SWITCH_Y + 16.2  # above the twelve lines, with room for the descents' pads
+DRIVER_PITCH = 22.5
+ENABLE_X = 119.0  # right of the last driver
+GATE_BUS = (0.7, 1.7)  # from the plate's right edge, so its met1 to met4 stack keeps 1.34 from capm
+BYPASS_GAP = 1.2  # gate bus to XBN, clear of the gate stack's met2
 MIM_CANCEL = [2.42, 3.49, 4.99, 7.12, 10.14]  # XCC0 to XCC4
-CANCEL_X = 124.0
-RES_W = 5.73  # XRF
-RES_L = 0.51  # at 0.5 Magic finds a 10 nm sliver of body
+CANCEL_X = 124.0  # right of the bypass gate's supply riser
+SUPPLY_RISER = (0.6, 1.2)  # met1 from the vdd track down to the bypass gate, right of the last segment
+VDD_END = 2.0  # the wide vdd track ends this far past the last segment, 0.3 short of the cancel row's vss
 
 
 def _stack_pad(cell, x, y, bottom, top, half=0.25):
@@ -454,73 +457,106 @@ def _stack_pad(cell, x, y, bottom, top, half=0.25):
 
 
 def draw(library):
+    RATINGS.clear()
     cell = library.new_cell("krivco_tail_dac")
 
     # UNIT ARRAY
     array = draw_array(cell, ARRAY_X, ARRAY_Y)
     ax0, ay0, ax1, ay1 = array["box"]
-    gate_bus = (ax1 + 0.8, ax1 + 1.6)
-    for row in array["rows"]:
+    rows = array["rows"]
+    centre_row = [row for row in rows if "nbias" in row["tracks"]][0]
+    capm_x0 = snap((ax0 + ax1 - MIM_LINE[0]) / 2)
+    capm_x1 = snap(capm_x0 + MIM_LINE[0])
+    plate = (snap(capm_x0 - PLATE_MARGIN), snap(CAPM_Y - 0.14), snap(capm_x1 + PLATE_MARGIN),
+             snap(CAPM_Y + MIM_LINE[1] + 0.14))
+    if plate[0] - D_COLUMN["d0"][1] < 0.5:
+        raise ValueError("the d0 column stands too close to the vss plate")
+    gate_bus = (snap(plate[2] + GATE_BUS[0]), snap(plate[2] + GATE_BUS[1]))
+    width = ENABLE_X + 24.0
+
+    # ROW RAILS
+    # Each rail is fed from both ends, where via2 fields outside capm meet the plate
+    fields = [(plate[0] + 0.05, capm_x0 - 0.15), (capm_x1 + 0.15, plate[2] - 0.05)]
+    feeds = [(a + b) / 2 for a, b in fields]
+    span = feeds[1] - feeds[0]
+    for row in rows:
+        low, high = row["tracks"]["vss"]
+        rect(cell, "met2", plate[0] + 0.05, low, plate[2] - 0.05, high)
+        shares = [sum(current * (feeds[1] - x) / span for x, current, *_ in row["sources"]),
+                  sum(current * (x - feeds[0]) / span for x, current, *_ in row["sources"])]
+        for (f0, f1), share in zip(fields, shares):
+            count = cuts(cell, "via2", f0, low, f1, high, 0.2, 0.2, 0.085)
+            rate("via2, row vss rail to the plate", "via2", count, share)
+        rate("met2, row vss rail", "met2", high - low, max(shares))
+    rise = source_rise(rows, feeds)
+
+    # Drain tracks out to their columns
+    for row in rows:
         for net, (low, high) in row["tracks"].items():
-            if net == "vss":
-                rect(cell, "met2", 0, low, ax1, high)
-                cuts(cell, "via1", 0, low, RING, high, 0.15, 0.17, 0.07, 0.085)
-            elif net == "nbias":
-                rect(cell, "met2", ax0, low, ax1 + 4.0, high)
-            else:
-                bus = D_BUS[net]
-                rect(cell, "met2", bus[0], low, ax1, high)
-                cuts(cell, "via1", bus[0], low, bus[1], high, 0.15, 0.17, 0.085, 0.085)
+            if not net.startswith("d"):
+                continue
+            current = row["units"][net] * UNIT_MA
+            column = D_COLUMN[net]
+            rect(cell, "met2", column[0], low, row["ends"][net][1] + 0.13, high)
+            count = cuts(cell, "via2", column[0], low, column[1], high, 0.2, 0.2, 0.085)
+            rate("via2, row drain track to its column", "via2", count, current)
+            rate("met2, row drain track", "met2", high - low, current)
+
+    # Gate straps to the bus right of the plate
+    for row in rows:
         strap = row["strap"]
         rect(cell, "met2", ax0, strap[0], gate_bus[1], strap[1])
         cuts(cell, "via1", gate_bus[0], strap[0], gate_bus[1], strap[1], 0.15, 0.17, 0.085, 0.055)
-    first, last = array["rows"][0], array["rows"][-1]
-    rect(cell, "met1", gate_bus[0], first["strap"][0], gate_bus[1], last["strap"][1])
-    for bus in D_BUS.values():
-        rect(cell, "met1", bus[0], first["y"], bus[1], D_LINE["d4"][1])
-
-    # The units' 16 mA leaves on a met3 bus at the left edge rather than through the ring
-    rect(cell, "met3", VSS_BUS[0], first["y"], VSS_BUS[1], last["y"] + UNIT_W)
-    for row in array["rows"]:
-        low, high = row["tracks"]["vss"]
-        cuts(cell, "via2", VSS_BUS[0], low, VSS_BUS[1], high, 0.2, 0.2, 0.085, 0.065)
-
-    # The two upper bits' buses carry up to 8 mA, so met3 runs beside their met1, joined between the rows
-    for net in ("d4", "d3"):
-        bus = D_BUS[net]
-        rect(cell, "met3", bus[0], first["y"], bus[1], D_LINE[net][1])
-        for row in array["rows"]:
-            low = row["y"] + UNIT_W + 0.1
-            via_stack(cell, bus[0], low, bus[1], low + 1.0, "met1", "met3")
+    rect(cell, "met1", gate_bus[0], BAND_Y - 0.3, gate_bus[1], rows[-1]["strap"][1])
 
     # Row taps keep every unit within reach of the substrate contact (LU.2)
-    width = ENABLE_X + 24.0
-    for row in array["rows"][:-1]:
+    for row in rows[:-1]:
         ptap(cell, 0, row["y"] + UNIT_W + 0.6, ax1 + 0.3, row["y"] + UNIT_W + 0.89, metal="li", inset=(0.5, 0))
 
     # GATE LINE CAPACITOR OVER THE ARRAY
-    mim_x, mim_y = ax0 - 2.4, ay0 - 1.0
-    line_cap = mim(cell, mim_x, mim_y, *MIM_LINE)
-    # Bottom plate down to the ring along its lower edge
-    for left in range(12, 80, 16):
+    # Its bottom plate is the vss sheet that the rails feed, widened over their via2 fields
+    line_cap = mim(cell, capm_x0, CAPM_Y, *MIM_LINE)
+    rect(cell, "met3", *plate)
+    rate("met3, vss plate", "met3", plate[3] - plate[1], FULL_SCALE_MA + REF_MA)
+
+    # Plate down to the ring along its lower edge, between the filter's heads
+    for left in range(16, 80, 16):
         rect(cell, "met1", left, 0, left + 4.0, 1.1)
         via_stack(cell, left, 0.4, left + 4.0, 1.1, "met1", "met3")
-    # Top plate to the gate bus through a stack beside the bottom plate
-    top = line_cap["top"]
-    top_plate_right = top[2]
-    gate_y = (top[1] + top[3]) / 2
-    via_stack(cell, gate_bus[0], gate_y - 1.0, gate_bus[1], gate_y + 1.0, "met1", "met4")
 
-    # FILTER RESISTOR
-    ref_row = [row for row in array["rows"] if "nbias" in row["tracks"]][0]
-    nbias_low, nbias_high = ref_row["tracks"]["nbias"]
-    res_x = gate_bus[1] + 1.2
-    res_y = nbias_high + 0.6
-    pads = res_high_po(cell, res_x, res_y, RES_W, RES_L)
-    rect(cell, "met2", ax1, nbias_low, res_x + RES_W, nbias_high)
-    cuts(cell, "via1", res_x, nbias_low, res_x + RES_W, nbias_high, 0.15, 0.17, 0.085, 0.085)
-    upper = pads[1]
-    rect(cell, "met1", gate_bus[1] - 0.1, upper[1], upper[0] + 0.1, upper[3])
+    # Top plate to the gate bus through a stack on the strap of the row below the centre
+    strap = rows[rows.index(centre_row) - 1]["strap"]
+    gate_y = (strap[0] + strap[1]) / 2
+    via_stack(cell, gate_bus[0], gate_y - 0.5, gate_bus[1], gate_y + 0.5, "met1", "met4")
+    top_plate = line_cap["top"]
+    rect(cell, "met4", top_plate[2] - 1.0, gate_y - 0.5, gate_bus[1], gate_y + 0.5)
+
+    # GATE-LINE FILTER
+    length = RES_L + 2 * RES_HEAD
+    band = draw_filter(cell, snap((ax0 + ax1 - length) / 2), BAND_Y)
+    nbias_low, nbias_high = centre_row["tracks"]["nbias"]
+    head = band["nbias"]
+    rect(cell, "met1", NBIAS_RISER[0], head[1], NBIAS_RISER[1], nbias_high)
+    rect(cell, "met1", NBIAS_RISER[0], head[1], head[0] + 0.5, head[3])
+    cuts(cell, "via1", NBIAS_RISER[0], nbias_low, NBIAS_RISER[1], nbias_high, 0.15, 0.17, 0.085, 0.085)
+    head = band["gate"]
+    rect(cell, "met2", gate_bus[0], head[1], head[2], head[3])
+    cuts(cell, "via1", gate_bus[0], head[1], gate_bus[1], head[3], 0.15, 0.17, 0.085, 0.1)
+    cuts(cell, "via1", head[2] - 1.0, head[1], head[2], head[3], 0.15, 0.17, 0.085, 0.1)
+
+    # BYPASS GATE
+    # On the centre row's nbias track and gate strap, which run on past the gate bus
+    bypass = draw_bypass(cell, snap(gate_bus[1] + BYPASS_GAP), snap(nbias_low - 0.5))
+    if abs(bypass["tracks"]["gate"][0] - centre_row["strap"][0]) > 1e-6:
+        raise ValueError("the bypass gate's gate track misses the centre row's strap")
+    rect(cell, "met2", NBIAS_RISER[0], nbias_low, bypass["left"], nbias_high)
+    rate("met2, nbias track", "met2", nbias_high - nbias_low, REF_MA)
+    strap = centre_row["strap"]
+    rect(cell, "met2", gate_bus[1], strap[0], bypass["left"], strap[1])
+    rail = centre_row["tracks"]["vss"]
+    rect(cell, "met2", plate[2] - 0.05, rail[0], bypass["taps"][-1][2], rail[1])
+    for tap in bypass["taps"]:
+        cuts(cell, "via1", *tap, 0.15, 0.17, 0.085, 0.07)
 
     # CANCELLATION CAPACITORS
     # Stacked upwards from the largest, each top plate joined to a met4 spine on the right
@@ -536,42 +572,58 @@ def draw(library):
         rect(cell, "met4", top[0], top[1], spine[1], min(top[3], top[1] + 1.0))
     rect(cell, "met4", spine[0], cancel_caps[4]["top"][1], spine[1], cancel_caps[0]["top"][1] + 1.0)
     gate_link = cancel_caps[4]["top"][1]
-    rect(cell, "met4", top_plate_right - 1.0, gate_y - 1.0, gate_bus[1] + 0.1, gate_y + 1.0)
-    rect(cell, "met4", gate_bus[1] - 0.1, gate_link, CANCEL_X + 1.0, gate_link + 1.0)
-    rect(cell, "met4", gate_bus[1] - 0.1, gate_link, gate_bus[1] + 0.9, gate_y + 1.0)
+    rect(cell, "met4", gate_bus[0], gate_link, CANCEL_X + 1.0, gate_link + 1.0)
+    rect(cell, "met4", gate_bus[0], gate_link, gate_bus[1], gate_y + 0.5)
 
     # SWITCH ROW
     switches = draw_switches(cell, SWITCH_X, SWITCH_Y)
     sx0, sy0, sx1, sy1 = switches["box"]
     tracks = switches["tracks"]
     right = width - 2.5
-    rect(cell, "met2", sx0 - 0.5, tracks["T"][0], sx1 + 0.5, tracks["T"][1])
-    via_stack(cell, sx0, tracks["T"][0], sx1, tracks["T"][1], "met2", "met4")
-    rect(cell, "met4", sx0, sy0, sx1, sy1 + 0.5)
-    rect(cell, "met2", sx0 - 0.5, tracks["V"][0], right + 1.0, tracks["V"][1])
-    via_stack(cell, sx0, tracks["V"][0], sx1, tracks["V"][1], "met2", "met3")
     ptap(cell, 0, SWITCH_Y - 0.9, width, SWITCH_Y - 0.61, metal="li", inset=(0.5, 0))
+
+    # Tail band over the row
+    rect(cell, "met4", sx0, SWITCH_Y + TAIL_BAND[0], sx1, SWITCH_Y + TAIL_BAND[1])
+    rate("met4, tail band", "met4", TAIL_BAND[1] - TAIL_BAND[0], FULL_SCALE_MA)
+
+    # vdd track, met2 and met3 to the port at its right end, then met2 alone across the cancel row
+    v_low, v_high = tracks["V"]
+    vdd_end = sx1 + VDD_END
+    rect(cell, "met2", sx0 - 0.1, v_low, vdd_end, v_high)
+    rect(cell, "met3", sx0 - 0.1, v_low, vdd_end, v_high)
+    cuts(cell, "via2", sx1 + 0.1, v_low, vdd_end, v_high, 0.2, 0.2, 0.085)
+    rate("met2, vdd track (its share)", "met2", v_high - v_low, (1 - MET3_SHARE) * FULL_SCALE_MA)
+    rate("met3, vdd track (its share)", "met3", v_high - v_low, MET3_SHARE * FULL_SCALE_MA)
+    cancel_v = (v_low, v_low + 1.0)
+    rect(cell, "met2", vdd_end - 0.5, cancel_v[0], right + 1.0, cancel_v[1])
+
+    # Drains: each column turns into its line, and the line into a met3 sheet under its segment
     for bit, segment in switches["segments"].items():
-        bx0, by0, bx1, by1 = segment["box"]
-        for letter in ("U", "D"):
-            rect(cell, "met2", bx0 - 0.1, tracks[letter][0], bx1 + 0.1, tracks[letter][1])
-        via_stack(cell, bx0, tracks["D"][0], bx1, tracks["D"][1], "met2", "met3")
-        # Drain track out to the gap and down to its line
         net = f"d{bit}"
-        gap = bx1 + SEGMENT_GAP / 2
-        rect(cell, "met2", bx1, tracks["D"][0], gap + 0.3, tracks["D"][1])
-        _jumper(cell, gap, D_LINE[net][0] - 0.05, tracks["D"][1] + 0.05)
-        _via_on_line(cell, gap, *tracks["D"])
-        rect(cell, "met2", D_BUS[net][0], D_LINE[net][0], gap + 0.3, D_LINE[net][1])
-        if net in ("d4", "d3"):
-            via_stack(cell, D_BUS[net][0], D_LINE[net][0], gap + 0.3, D_LINE[net][1], "met2", "met3")
-        _via_on_line(cell, gap, *D_LINE[net])
-        cuts(cell, "via1", D_BUS[net][0], D_LINE[net][0], D_BUS[net][1], D_LINE[net][1], 0.15, 0.17, 0.085, 0.085)
+        column = D_COLUMN[net]
+        bx0, bx1 = segment["box"][0], segment["box"][2]
+        low = LINE_BASE + D_LINE[net][0]
+        sheet_left = bx0
+        if D_LINE[net][1] is None:
+            high = SWITCH_Y + SWITCH_TRACKS["D"][1]
+            sheet_left = column[0]
+        else:
+            high = LINE_BASE + D_LINE[net][1]
+            rect(cell, "met3", column[0], low, bx0, high)
+            rate("met3, drain line", "met3", high - low, segment["current"])
+        bottom = min(row["tracks"][net][0] for row in rows if net in row["tracks"])
+        rect(cell, "met3", column[0], bottom, column[1], high)
+        rate("met3, drain column", "met3", column[1] - column[0], segment["current"])
+        sheet_top = SWITCH_Y + SWITCH_TRACKS["D"][1]
+        rect(cell, "met3", sheet_left, low, bx1, sheet_top)
+        rate("met3, drain sheet", "met3", sheet_top - low, segment["current"])
+        count = cuts(cell, "via2", bx0, SWITCH_Y + SWITCH_TRACKS["D"][0], bx1, sheet_top, 0.2, 0.2, 0.085)
+        rate("via2, drain sheet to the D track", "via2", count, segment["current"])
 
     # CANCEL ROW
     cancel_vss = (SWITCH_Y + 1.4, SWITCH_Y + 1.74)
-    cancel_row = draw_cancel_row(cell, sx1 + 2.5, SWITCH_Y, tracks["V"], cancel_vss)
-    rect(cell, "met2", sx1 + 2.3, cancel_vss[0], width, cancel_vss[1])
+    cancel_row = draw_cancel_row(cell, sx1 + 2.5, SWITCH_Y, cancel_v, cancel_vss)
+    rect(cell, "met2", vdd_end + 0.3, cancel_vss[0], width, cancel_vss[1])
     cuts(cell, "via1", width - RING, cancel_vss[0], width, cancel_vss[1], 0.15, 0.17, 0.07, 0.085)
     for bit, x in cancel_row["drops"].items():
         cap = cancel_caps[bit]
@@ -579,9 +631,17 @@ def draw(library):
         stack_x = CANCEL_X - 2.2
         via_stack(cell, stack_x, tab_y, stack_x + 1.0, tab_y + 1.0, "met1", "met3")
         rect(cell, "met3", stack_x, tab_y, cap["bottom"][0] + 0.5, tab_y + 1.0)
-        _jumper(cell, x, tab_y + 0.3, SWITCH_Y + 0.35)
+        jumper(cell, x, tab_y + 0.3, SWITCH_Y + 0.35)
         cuts(cell, "via1", x - JUMPER / 2, tab_y + 0.3, x + JUMPER / 2, tab_y + 0.7, 0.15, 0.17, 0.055, 0.085)
         rect(cell, "met2", min(stack_x, x - 0.2), tab_y + 0.3, max(stack_x + 1.0, x + 0.2), tab_y + 0.7)
+
+    # Supply riser down to the bypass gate's well
+    riser = (sx1 + SUPPLY_RISER[0], sx1 + SUPPLY_RISER[1])
+    vdd_line = bypass["vdd"]
+    rect(cell, "met1", riser[0], vdd_line[0], riser[1], v_low + 1.0)
+    cuts(cell, "via1", riser[0], v_low, riser[1], v_low + 1.0, 0.15, 0.17, 0.085, 0.085)
+    rect(cell, "met2", bypass["riser"][0], vdd_line[0], riser[1], vdd_line[1])
+    cuts(cell, "via1", riser[0], vdd_line[0], riser[1], vdd_line[1], 0.15, 0.17, 0.085, 0.05)
 
     # Gate pads up to their lines
     line_y = {net: (SWITCH_LINE_Y + 0.7 * index, SWITCH_LINE_Y + 0.7 * index + 0.4)
@@ -592,8 +652,8 @@ def draw(library):
     for net, side, x0, y0, x1, y1 in bars:
         middle = (x0 + x1) / 2
         low, high = line_y[net]
-        _jumper(cell, middle, y1 - 0.05, high + 0.05)
-        _via_on_line(cell, middle, low, high)
+        jumper(cell, middle, y1 - 0.05, high + 0.05)
+        via_on_line(cell, middle, low, high)
         a, b = spans.get(net, (middle, middle))
         spans[net] = (min(a, middle), max(b, middle))
 
@@ -642,24 +702,31 @@ def draw(library):
     rail = enable["rail_p"]
     rect(cell, "met1", 1.5, rail[1], right + 0.4, rail[3])
 
-    # Supply down the right edge to the replicas' drains, 2 um on met1 and met3 for their current
+    # The logic's supply down the right edge to the vdd track
     supply = (right - 1.0, right + 1.0)
-    rect(cell, "met1", supply[0], tracks["V"][0], supply[1], rail[3])
-    rect(cell, "met3", supply[0], tracks["V"][0], supply[1], rail[3])
-    via_stack(cell, supply[0], tracks["V"][0], supply[1], tracks["V"][1], "met1", "met3")
-    via_stack(cell, supply[0], rail[1] - 1.0, supply[1], rail[3], "met1", "met3")
+    rect(cell, "met1", supply[0], cancel_v[0], supply[1], rail[3])
+    cuts(cell, "via1", supply[0], cancel_v[0], supply[1], cancel_v[1], 0.15, 0.17, 0.085, 0.085)
 
     # SUBSTRATE RING
     height = enable["box"][3] + 1.0
     ptap_ring(cell, 0, 0, width, height)
 
     # PORTS
-    label(cell, "met3", "vss", sum(VSS_BUS) / 2, first["y"] + 1.0)
-    label(cell, "met3", "vdd", right, (SWITCH_Y + LOGIC_Y) / 2)
-    label(cell, "met2", "nbias", ax1 + 2.0, (nbias_low + nbias_high) / 2)
+    label(cell, "met3", "vss", (plate[0] + capm_x0) / 2, (plate[1] + plate[3]) / 2)
+    label(cell, "met3", "vdd", sx1 + VDD_END / 2, (v_low + v_high) / 2)
+    label(cell, "met2", "nbias", gate_bus[1] + BYPASS_GAP / 2, (nbias_low + nbias_high) / 2)
     label(cell, "met2", "en", en_start + 0.3, (en_low + en_high) / 2)
-    label(cell, "met4", "tail", (sx0 + sx1) / 2, (sy0 + sy1) / 2)
+    done_low, done_high = bypass["lines"]["done"]
+    label(cell, "met2", "done", bypass["line_right"] - 0.2, (done_low + done_high) / 2)
+    label(cell, "met4", "tail", (sx0 + sx1) / 2, SWITCH_Y + (TAIL_BAND[0] + TAIL_BAND[1]) / 2)
     label(cell, "met1", "gate", (gate_bus[0] + gate_bus[1]) / 2, gate_y)
+
+    # CURRENT CHECK
+    name, (ratio, layer, size, current) = max(RATINGS.items(), key=lambda item: item[1][0])
+    unit = "cuts" if layer.startswith("via") or layer == "mcon" else "um"
+    print(f"krivco_tail_dac: worst current ratio {ratio:.2f} at 100 C, {name} ({size:g} {unit}, {current:.2f} mA)")
+    print(f"krivco_tail_dac: source rise {min(rise['unit']):.2f} to {max(rise['unit']):.2f} mV over the units, "
+          f"{rise['reference'][0]:.2f} mV at the reference")
+    if ratio > 1:
+        raise ValueError(f"{name} carries {ratio:.2f} times its derated limit")
     return cell
-
-

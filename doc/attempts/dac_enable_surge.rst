@@ -20,6 +20,13 @@ settled (67%).
    (``signoff run -j 2 signoff/krivco_tail_dac.toml``): enable surge 5.8% typical, 0.9% slow_cold, 18.7% fast_hot;
    gate step 2.9 mV typical, 4.0 mV slow_cold, 5.5 mV fast_hot. Best figures, and the ones printed.
 
+4. **The redrawn DAC with its gate-line filter.** The gate line now reaches the diode through a low-threshold
+   bypass gate during the search in place of the 100 ohm resistor, and the layout was redrawn for the currents
+   it carries (the units' source rails fed from both ends, each bit's drains on met3). The cancellation is
+   unchanged. ``signoff sim signoff/krivco_tail_dac.toml dac_steps --corner fast_hot`` on the redrawn, extracted
+   DAC: enable surge 18.4%, gate step 5.3 mV; the schematic alone gives 14.9% and 4.5 mV at fast_hot, so the
+   layout's parasitics still add about 3.5 points and 0.8 mV.
+
 The surge percentages of attempts 1 and 2 were not recorded; only their gate-line kicks were.
 
 Analysis: at fast_hot the cancel nodes' rest level, one threshold below vdd, does not follow the 0.81 V rise of the
