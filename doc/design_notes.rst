@@ -166,6 +166,32 @@ Tail DAC
 - **Layout.** Magic's licon.9 asks 0.235 um from a pfet's poly contact to p+, more than parts.nfet gives, so the
   DAC's pfets use a 0.24 um bar gap. The unit array's centre was more than 15 um from a tap (LU.2), so tap rows
   run between the unit rows. res_high_po at l=0.5 left a 10 nm sliver of body in Magic, so XRF is l=0.51.
+- **The reference diode's flicker ruled the tail's noise.** With the line fed from the diode through 100 ohm, the
+  tail DAC's output noise at 1 MHz was 1.42 nA/rtHz at typical, 98% from the 10/0.5 diode mirrored about 67 times,
+  and with df/dI_T near -9 MHz/mA its indirect FM alone put L(1 MHz) near -101 dBc/Hz. Once done is high the line
+  now hears the diode through 1 Mohm of res_high_po, a pole near 10 kHz, and a bypass gate closes it again during
+  the search so that every trial still settles in its 100 ns.
+- **A standard bypass gate was too weak at slow_cold.** The line sits at 0.77 to 0.85 V, so a 10/0.15 nfet and
+  10/0.15 pfet in parallel gave 7.3 kohm at slow_cold against the diode's 1.06 kohm (DC run of the gate alone at
+  each corner, 10 uA through it). Low-threshold devices of 20 um each give 670 ohm at slow_cold, 93 ohm at typical
+  and 65 ohm at fast_hot, and with done high both are off by 0.8 V or more, so the line leaks under 1 pA at
+  fast_hot. Going in at done, the gate moves the line by 0.3 mV (dac_steps, schematic, fast_hot).
+- **Filter and unit sizes from the noise, not the pole.** A .noise run of the DAC schematic alone at code 13, tail
+  held at 0.976 V, typical, gave 0.191 nA/rtHz at 1 MHz with 1 Mohm (units' own flicker 0.173, the resistor
+  0.081) and 0.182 with 2 Mohm, so the resistor stays at 1 Mohm. Units of twice the area (73/0.707) gave 0.149 and
+  of four times (103.2/1.0) 0.114, but they take that much more charge from the line at enable, which the
+  cancellation and the dac_steps rows are built around, so the units keep 51.6/0.5.
+- **Pushing rose once the line was filtered.** At typical on the extracted core the cal bench now reads 13.5 MHz/V
+  against 2.1 before. Whatever a supply step couples onto the gate line is no longer pulled back by the diode
+  within nanoseconds but held by the filter; which capacitance couples it was not traced. The row's limit is
+  60 MHz/V, and the model's supply term counts the same path.
+- **Currents in the drawn DAC.** Every bias and tail wire and via is now sized from its current with the kit's
+  figures derated to 0.68 times for 100 C (Black's equation, exponent 2, 0.9 eV), and the script stops if any
+  ratio exceeds 1; the worst is 0.90, the 0.6 um met2 drain tracks of bits 2 and 3 at 1.03 mA. The kit gives no
+  figure for li1 or licon, so those are not rated. The centre row of the array carries less than half the current
+  of the others, so its source rail is 0.9 um rather than 2 um and rises like the rest. On the resistance
+  extraction the largest step is still 1.10 to 1.13 LSB, from code 15 to 16, because the rise bows up in the middle
+  of each row and the common centroid does not cancel that shape.
 
 Simulation time
 ---------------
@@ -237,3 +263,15 @@ the entry names a corner.
   frequency row catches it. The fault is aimed at the bank's tune_high bench, one 200 ns run a corner. Its window
   of 100 cycles from 155 ns could not hold the slower oscillation, and the run gave no figure at all. It now times
   40 cycles: 1.98 GHz with the slip, and 2.8486 GHz clean at typical (2.849 GHz with 100 cycles).
+- **A stimulus meant for the level above was silently dropped.** The bench joined its leaf blocks and the extra
+  text without a line break before reading the subcircuit names, so a copy of krivco_analog with a current source
+  on its tail was not seen, and ngspice kept the included one with only a warning. The first tail step read
+  df/dI_T near zero. The names are now read with a line break between the two, and the tail-modulation bench fails
+  when its log shows a redefined subcircuit.
+- **The supply's sensitivity depends on frequency.** A supply step first reaches the varactor gates through the
+  coupling capacitors (about -59 MHz/V in the first 25 ns), then relaxes through their pole near 4 MHz to about
+  -13 MHz/V. The allowed supply noise is taken from the larger of the two readings.
+- **The gate terms are larger than estimated.** The vvar step gives about -88 MHz/V for both gates together, so
+  each gate's 19 kohm resistor is worth about -125 dBc/Hz and the two about -122 dBc/Hz at 1 MHz, not the -126
+  estimated from half the KVCO. The vvar window still moves by 1.5 to 3.4% of its step 140 ns after it, so the
+  gate terms may read 0.1 to 0.3 dB low.

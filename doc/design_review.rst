@@ -218,3 +218,144 @@ Review of the repairs
      - Dump nodes sit on replicas of the pair at its current density and are cut off with en.
      - dac_steps bench (standby current, kick after each step)
 
+Review of the drawn core
+------------------------
+
+The landed design of the drawn core was read with one CI run's raw files and logs, by three readers side by
+side (circuits, layout, model), and the planned repairs were then worked through by arithmetic. The findings
+marked "next" are taken with the assembled core and are not repaired here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The tail's low-frequency noise reaches the carrier as FM and the model left it out. The tail DAC gave
+       1.42 nA/rtHz at 1 MHz at typical, 98% from the reference diode's flicker mirrored about 67 times, and with
+       df/dI_T near -9 MHz/mA Rael and Abidi's indirect FM put L(1 MHz) near -101 dBc/Hz against the printed
+       -121.8.
+     - fatal
+     - The model gained the indirect FM, L = K^2 S / (2 f_m^2), for the tail, each varactor gate, vvar, vtune, the
+       supply and the pair's common mode, with each K from a step in the model's own transient after done and each
+       S from a .noise run. The gate line now hears the diode through 1 Mohm once done is high (a pole near
+       10 kHz), bypassed by a low-threshold gate during the search, which takes the tail to 0.19 nA/rtHz at 1 MHz,
+       mostly the units' own flicker. The modulated-tail check reads df/dI_T apart from the model's step.
+     - phase_noise at every corner in CI; make tail-fm outside CI, recorded in the model record
+   * - D2
+     - The model's frequency missed the transient by 1.14% at slow_cold, because the pair's capacitance in the
+       oscillation is not its small-signal one.
+     - serious
+     - A driven deck puts V0 at the small-signal f0 across the tank and reads each block's fundamental
+       susceptance; the sum is the tank's large-signal susceptance, which the model's frequency applies as Rael
+       and Abidi's reactive term. Attempt 4 of the frequency record.
+     - model_frequency at every corner in CI
+   * - D3
+     - Bias and tail currents ran in strips and vias far above the kit's current figures (bit 4's 8.26 mA in one
+       0.26 um met1 jumper, 11 times; the vdd track to the dumps 5.7 times; the pair's drain strips 1.37 times).
+     - fatal
+     - The tail DAC is redrawn with every bias and tail wire and via rated against the kit's figures derated to
+       100 C, and its script prints the worst ratio (0.90). The pair's drain strips are taken with the assembled
+       core (next).
+     - the script's current table; DRC and LVS of krivco_tail_dac in CI
+   * - D4
+     - The units' sources returned on 0.5 um rails to one edge, a source rise of 18 to 51 mV that the common
+       centroid does not cancel.
+     - serious
+     - The rails are 2 um and fed from both ends into the line capacitor's bottom plate; the script prints a
+       first-order rise of 2.8 to 4.5 mV over the units and 3.8 mV at the reference. A DC bench on Magic's
+       resistance extraction holds full scale and the steps between codes as rows of a configuration of their
+       own.
+     - krivco_tail_dac_rc: dac_full_scale, dac_step_max, dac_step_min in CI
+   * - D5
+     - The core is never assembled, so the tank and tail routes are unchecked.
+     - serious
+     - Next: the assembled core.
+     - krivco_core stays on the pending list
+   * - D6
+     - After done the dump replicas carry 9.2 mA, 16.6 mW of the 32.4 mW at typical.
+     - serious
+     - Not done. Stopping the dumped current without moving the gate line takes a microsecond or more while the
+       line is still bypassed (P1), and power, amplitude and pushing are read after done on the cal bench, whose
+       19 runs in CI would each grow by about 0.4 us, more than CI's 30 minutes allow. Power is met (32.4 mW
+       against 44 mW), so the dump stays on.
+     - power at typical in CI
+   * - D7
+     - The tail's thermal noise near 2 f0 is about three quarters of F.
+     - serious
+     - Weighed, not changed. Units of four times the area (103.2/1.0) would also lower the units' flicker from
+       0.17 to 0.105 nA/rtHz at 1 MHz, but they quadruple the charge that the gate line takes at enable, which
+       the cancellation and the dac_steps rows are built around. The units keep 51.6/0.5.
+     - model bench's F and shares at every corner in CI
+   * - D8
+     - The buffer's tail mirror has about 0.10 V across it after done at slow_cold.
+     - minor
+     - Next.
+     -
+   * - D9
+     - The bank's on-plates rest on v04, a tap of the string that sets the trip, so a band change moves the trip.
+     - minor
+     - Next.
+     -
+   * - D10
+     - The detector bench drives a pure cosine while the tank carries harmonics and common mode.
+     - minor
+     - Next.
+     -
+   * - D11
+     - Layout details: the DAC's LSB one slot off centre, no dummy MIM ring in the bank, uneven bank switch strips,
+       devices drawn twice in two ways, placements without reasons, six significant figures in the folding.
+     - minor
+     - Next, except that the tail DAC's bit drivers now sit in a file of their own (layout/logic_rows.py) and
+       tail_dac.py holds no placer.
+     - DRC and LVS; tests
+   * - D12
+     - Documents claimed what the runs did not back, and the model's measure() had no test with known answers.
+     - minor
+     - The sentences on flicker are corrected in the model record and the datasheet. measure() is tested on a
+       synthetic set of runs that catches a factor of 2 in R, C, gamma or gm, and the Groszkowski test now checks
+       a shift. The crossings table and the buffer's swing comment are next.
+     - tests; reading
+   * - D13
+     - The varactor's 19 kohm gate-bias resistors put about 18 nV/rtHz on each gate at 1 MHz, unfiltered.
+     - serious
+     - Kept at 19 kohm and put into the model as two gate terms of the indirect FM. The measured vvar sensitivity
+       is about -88 MHz/V, both gates together, so the two terms come to about -122 dBc/Hz rather than the -126
+       estimated from half the KVCO.
+     - model bench's gate shares at every corner in CI
+   * - P1
+     - Stopping the dump current after done kicks the gate line by about -22 mV.
+     - serious
+     - The dump stays on (D6), so there is no such kick. The filter going in at done moves the line by 0.3 mV
+       (dac_steps, schematic, fast_hot).
+     - dac_steps: gate_done_mv
+   * - P2
+     - A larger varactor bias resistor first makes D13 worse and puts a slow pole in the vtune path.
+     - serious
+     - The 19 kohm resistors are kept.
+     - model bench
+   * - P3
+     - The filter resistor's own noise sets a floor, and a bypass switch of 9/0.15 was said to be off at only
+       about 5 Mohm at ff and 100 C.
+     - serious
+     - R is 1 Mohm from gm_T sqrt(4kT/R) / (2 pi f C): 0.08 nA/rtHz at 1 MHz against the units' 0.17. The bypass is
+       a transmission gate of low-threshold devices, because the line sits at 0.77 to 0.85 V and a standard gate
+       gave 7.3 kohm at slow_cold. Once done is high both devices are off by 0.8 V or more, and the line and
+       nbias leak under 1 pA at fast_hot.
+     - tail_noise share of the filter at every corner in CI
+   * - P4
+     - An iref step no longer reaches the tail once the line is filtered, and reading the model's own step again
+       compares the parameter with itself.
+     - serious
+     - The model steps a current straight into the tail node after done. A separate bench modulates the tail at
+       2 MHz and reads the deviation from the zero crossings.
+     - model bench; make tail-fm outside CI, recorded in the model record
+   * - P5
+     - Probes of an extracted cell's inner nets change name between configurations.
+     - serious
+     - Next, with the assembled core.
+     -

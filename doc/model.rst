@@ -4,8 +4,9 @@ Phase-noise model
 The phase noise of krivco is an estimate. ngspice has no periodic noise analysis, so we take the oscillator's
 parameters from AC, .noise and transient runs of the circuit, with the pair, tail DAC and bank extracted, and put
 them into Leeson's form with the noise factor of Rael and Abidi ("Physical Processes of Phase Noise in Differential
-LC Oscillators", sections "Thermally Induced Phase Noise" and "Proving Leeson's Hypothesis"). Flicker noise and
-AM-to-FM conversion in the varactor are not modelled.
+LC Oscillators", sections "Thermally Induced Phase Noise" and "Proving Leeson's Hypothesis"), plus their indirect
+FM (section "Fundamental Sources of FM in Oscillators"): every low-frequency noise that moves the frequency. The
+indirect FM holds the tail's flicker, which sets the phase noise at 1 MHz.
 
 Model
 -----
@@ -16,13 +17,52 @@ differential peak amplitude:
 - w0 = 1 / sqrt(L C) and Q = R / (w0 L)
 - F = 2 + 8 gamma R I_T / (pi V0) + (8/9) gamma gm_bias R, for the tank's resistance, the switching pair and the
   tail's noise near 2 f0
-- L(f_m) = 4 F k T R / V0^2 (f0 / (2 Q f_m))^2
-- dw / w0 = 1 / (2 Q^2) sum over n of n^2 (1 - n^2) / ((1 - n^2)^2 + n^2 / Q^2) m_n^2, Groszkowski's shift in the
-  form that the paper gives (section "Fundamental Sources of FM in Oscillators"), with m_n = I_n / I_1 of the
-  pair's current
+- thermal term: 4 F k T R / V0^2 (f0 / (2 Q f_m))^2
+- indirect FM of each source x: K_x^2 S_x(f_m) / (2 f_m^2), with K_x = df/dx and S_x the source's noise density,
+  interpolated on log axes between the .noise run's points
+- L(f_m) is the thermal term plus every indirect-FM term, the sources taken as independent
+- dw / w0 = 1 / (2 Q^2) sum over n of n^2 (1 - n^2) / ((1 - n^2)^2 + n^2 / Q^2) m_n^2, Groszkowski's shift, with
+  m_n = I_n / I_1 of the pair's current
+- dw / w0 = -kappa / (2 Q^2 w0 L) with kappa = B R^2, the paper's reactive term, where B is the tank's
+  large-signal susceptance per side at f0 and V0; this is -B w0 L / 2
 
-Note that the paper's shift carries 1 / (2 Q^2), half of the 1 / Q^2 that is sometimes quoted. A square wave
-(m3 = 1/3, m5 = 1/5) gives -1 / (12 Q^2), which the tests check by hand.
+Note that the paper's Groszkowski shift carries 1 / (2 Q^2), half of the 1 / Q^2 that is sometimes quoted. A
+square wave (m3 = 1/3, m5 = 1/5) gives -1 / (12 Q^2), which the tests check by hand, as they check the indirect FM
+and the reactive term on hand-worked cases.
+
+The indirect-FM sources are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Density
+     - Sensitivity
+   * - tail
+     - tail DAC's output noise with done high (filter in), tail held at its mean level in the oscillation
+     - df/dI_T, from a +0.2 mA step into the tail node
+   * - gate_p, gate_n
+     - each varactor gate's noise from its own 19 kohm bias resistor, tank held at the supply through the coil
+     - half of df/dvvar each
+   * - vvar
+     - the bench's vvar source behind 1 kohm, both gates alike
+     - df/dvvar, from a +20 mV step
+   * - vtune
+     - the bench's vtune source behind 1 kohm and 10 pF
+     - df/dvtune, from a +20 mV step
+   * - vdd
+     - the bench's supply behind 1 ohm
+     - df/dvdd, from a +50 mV step (-50 mV where that would pass 1.98 V)
+   * - pair
+     - the tail node's noise with the pair on an ideal tail, times the tail DAC's output conductance
+     - df/dI_T
+
+The pair's term is an estimate of its common-mode noise only. Its differential part turns into FM only through
+asymmetry, which the model leaves out. For each input pin the bench also prints the noise that the pin may carry
+at 1 MHz for its term alone to reach -118 dBc/Hz, sqrt(2 f_m^2 L) / abs(K). For vdd and vtune, K there is the
+larger of the settled reading and one taken 5 to 25 ns after the step, because a step on either first reaches the
+varactor gates through their coupling capacitors and then relaxes through the gates' pole near 4 MHz. For iref it
+is the tail's allowed noise over the transfer from the iref source to the tail current at 1 MHz.
 
 The model also runs on its own from a JSON file of parameters, for a PLL study without a simulator:
 
@@ -47,38 +87,45 @@ and runs them in this order:
      - Run
      - Gives
    * - tran
-     - calibration with the FSM at band 8 and mid vtune, stopped at 0.76 us (110 ns after the latest done)
-     - landing code, V0, frequency and voltage harmonics over the cycles from 40 ns after done, mean tail level
+     - calibration with the FSM at band 8 and mid vtune, then after done a current step into the tail node at
+       760 ns and steps on vvar, vtune and the supply 180 ns apart, to 1.48 us
+     - landing code, V0, frequency and voltage harmonics over the cycles from 40 ns after done to the first step,
+       mean tail level, and the frequency 140 to 180 ns after each step
    * - tail_noise
-     - tail DAC at the landing code, tail held at its mean level, .noise up to 20 GHz
-     - I_T, tail noise at 2 f0 (as gamma gm_bias), the poly resistors' share of the tail noise at 1 MHz
+     - tail DAC at the landing code with done high, tail held at its mean level, .noise from 10 kHz to 20 GHz
+     - I_T, tail noise at 2 f0 (as gamma gm_bias) and at every offset, the filter's share at 1 MHz, the transfer
+       from iref, the output conductance
    * - pair_noise
      - balanced pair on an ideal tail source of I_T, AC at 1 MHz and .noise
-     - gm, and gamma from the differential drain noise 8 k T gamma gm at f0
+     - gm, gamma from the differential drain noise 8 k T gamma gm at f0, the tail node's noise
+   * - gate_noise
+     - varactor with its bias, the inputs behind the benches' source resistances, .noise
+     - each gate's noise and each input pin's noise
    * - poly
-     - one res_high_po of the gate-line resistor's size
+     - one res_high_po of each size whose noise the estimate uses (the varactor's bias, a filter strip)
      - its noise against 4 k T R, which must lie within a factor of 2
    * - tank
      - the level above with every block on the tank behind its own sense source, one volt across the tank,
        AC from 1.5 to 21.5 GHz
      - f0, R and Q from the tank's admittance (the pair's negative conductance left out), the loss of each block,
        and the tank's admittance at the harmonics
+   * - drive
+     - the same sensed level above driven by a sine of V0 at the small-signal f0
+     - each block's fundamental susceptance, and their sum B
 
 The pair's current harmonics are the transient's voltage harmonics times the tank's admittance at each harmonic.
 Every noise run uses the sparse solver (``.options klu=0``). The bench exits non-zero when a run fails, a
-measurement cannot be made or a noise source reads zero.
-
-It prints ``pn_1mhz_dbc`` and ``f_err_pct`` (the magnitude of the model's frequency, tank f0 with the Groszkowski
-shift, against the transient's) for the rows, and every parameter under a name that carries its unit.
+measurement cannot be made or a noise source reads zero. It prints ``pn_1mhz_dbc`` and ``f_err_pct`` for the
+rows, L at 100 kHz and 10 MHz, the share of every term at 1 MHz, and every parameter under a name that carries its
+unit. The model's frequency never uses the oscillator transient's frequency, which is only its reference.
 
 Results at the corners
 ----------------------
 
-Run: ``make model-sweep`` on the tree of commit c174d68, whose first step runs ``signoff sim signoff/krivco.toml
-model --corner CORNER`` at each corner side by side. Source: model estimates from extracted-core parameters, the
-rest of the circuit from its schematic. The whole target took about 10 minutes of wall time beside one other
-simulation: 4 for the three corner runs and 6 for the code sweep below. The runs' CPU times were not recorded. The CI run in the
-README gives the same rows from signoff's own run of the bench.
+Run: ``make model-sweep`` on the tree of commit e572b54, whose first step runs ``signoff sim signoff/krivco.toml
+model --corner CORNER`` at each corner side by side (about 10 minutes each). Source: model estimates from
+extracted-core parameters, the rest of the circuit from its schematic. The CI run in the README gives the same rows
+from signoff's own run of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -88,90 +135,85 @@ README gives the same rows from signoff's own run of the bench.
      - slow_cold
      - fast_hot
    * - L(1 MHz), dBc/Hz, at most -112 (stretch -118 at typical)
+     - -115.3
+     - -117.9
+     - -114.5
+   * - L(100 kHz) / L(10 MHz), dBc/Hz
+     - -83.9 / -139.7
+     - -90.5 / -141.1
+     - -82.0 / -138.7
+   * - thermal term alone at 1 MHz, dBc/Hz
      - -121.8
      - -122.3
      - -121.1
+   * - share at 1 MHz, %: thermal / tail / gates / vvar / vtune
+     - 22.6 / 52.4 / 20.2 / 1.9 / 2.9
+     - 36.6 / 21.1 / 34.7 / 3.0 / 4.6
+     - 22.1 / 54.4 / 18.8 / 1.9 / 2.9
+   * - tail noise at 1 MHz (nA/sqrt(Hz)), filter resistor's share (%)
+     - 0.190, 17.2
+     - 0.190, 13.6
+     - 0.186, 22.8
+   * - df/dI_T (MHz/mA)
+     - -9.19
+     - -4.35
+     - -10.57
+   * - df/dvvar / df/dvtune / df/dvdd, settled (MHz/V)
+     - -84.1 / 100.5 / -14.2
+     - -86.9 / 103.4 / -6.4
+     - -82.6 / 99.3 / -17.3
+   * - allowed at 1 MHz: vdd / vtune / vvar (nV/sqrt(Hz))
+     - 31.3 / 17.7 / 21.7
+     - 33.7 / 17.2 / 21.3
+     - 30.7 / 17.9 / 21.9
    * - model frequency error, %, at most 1
-     - 0.77
-     - 1.14 (missed)
-     - 0.12
+     - +0.20
+     - +0.17
+     - +0.18
    * - transient frequency (GHz)
-     - 2.4568
-     - 2.3361
-     - 2.5784
-   * - tank f0 / with the Groszkowski shift (GHz)
-     - 2.4393 / 2.4378
-     - 2.3106 / 2.3095
-     - 2.5774 / 2.5753
-   * - Groszkowski shift (ppm)
-     - -630
-     - -516
-     - -784
-   * - landing code, I_T (mA)
-     - 13, 6.67
-     - 13, 6.55
-     - 13, 6.76
-   * - V0 (V)
-     - 1.191
-     - 1.065
-     - 1.288
-   * - R per side (ohm), Q
-     - 129.8, 8.28
-     - 115.5, 7.76
-     - 144.6, 8.76
-   * - L per side (nH), C per side (pF)
-     - 1.022, 4.165
-     - 1.025, 4.630
-     - 1.020, 3.739
-   * - gamma, pair gm (mS)
-     - 1.66, 25.6
-     - 1.66, 26.5
-     - 1.77, 22.0
-   * - tail noise at 2 f0 (pA/sqrt(Hz)), gm_bias (mS)
-     - 46.6, 78.8
-     - 43.3, 80.5
-     - 48.6, 64.8
+     - 2.4572
+     - 2.3367
+     - 2.5786
+   * - tank f0 / model frequency (GHz)
+     - 2.4393 / 2.4620
+     - 2.3106 / 2.3406
+     - 2.5774 / 2.5834
+   * - Groszkowski shift / reactive term (ppm)
+     - -626 / +9921
+     - -509 / +13456
+     - -788 / +3135
+   * - pair capacitance, balanced / driven at V0 (fF)
+     - 113.0 / 52.7
+     - 114.5 / 34.6
+     - 111.1 / 83.8
+   * - landing code, I_T (mA), V0 (V)
+     - 13, 6.67, 1.191
+     - 13, 6.55, 1.064
+     - 13, 6.76, 1.289
    * - F (pair term, tail term)
-     - 20.2 (3.08, 15.1)
-     - 18.8 (3.01, 13.8)
+     - 20.1 (3.08, 15.0)
+     - 18.7 (3.02, 13.7)
      - 20.1 (3.41, 14.7)
-   * - I_3 / I_1, I_5 / I_1 (%)
-     - 25.5, 11.0
-     - 21.8, 8.4
-     - 31.2, 9.9
-   * - loss of the inductor / bank / varactor (% of the tank's conductance)
-     - 85.9 / 12.8 / 0.73
-     - 85.1 / 13.8 / 0.58
-     - 85.8 / 12.6 / 0.84
-   * - poly resistor noise against 4 k T R
-     - 1.00
-     - 1.00
-     - 1.00
-   * - gate-line resistor's share of the tail noise at 1 MHz (%)
-     - 0.32
-     - 0.32
-     - 0.33
 
-The inductor is the largest loss at every corner. The estimate is about 2 dB worse than the plan's -124 dBc/Hz
-because the kit's .noise gives the pair a gamma near 1.7 rather than 1, and the DAC's noise at 2 f0 is that of
-about 80 mS rather than 68 mS. The tail term is three quarters of F. The phase-noise rows hold with 9 dB to spare
-on -112 and 3.8 dB on the stretch row.
+The phase_noise row holds at every corner, with 2.5 dB to spare at fast_hot. The stretch row (-118 dBc/Hz at
+typical) is missed by 2.7 dB. At typical and fast_hot the tail's indirect FM is half the total, and almost all of
+it is the mirror units' own flicker (0.17 of the 0.19 nA/sqrt(Hz) at 1 MHz on the schematic), which the gate-line
+filter cannot reach. The two varactor gates' 19 kohm bias resistors come next, about -122 dBc/Hz together. At
+slow_cold df/dI_T is less than half, so the gates and the thermal term lead there.
 
-The frequency row is missed at slow_cold. The tank from the small-signal AC run sits 0.71% (typical) and 1.09%
-(slow_cold) below the transient, and the Groszkowski shift moves it further down by 0.05 to 0.08%. The small-signal
-run takes the pair's capacitance at balance, with both devices on. In the oscillation each device is off for part
-of the cycle and the pair commutates the tail's capacitance, which Rael and Abidi show to act as a negative
-capacitance across the tank, so the real oscillation runs faster. The model has no term for that reactance (the
-paper's kappa term). The three ways of computing the frequency that were tried are recorded in
-doc/attempts/model_frequency.rst; the miss stays on the pending list with its figure.
+The reactive term closes the frequency: the pair's capacitance in the oscillation is half of its balanced value or
+less, because each device is off for part of the cycle and the tail is commutated at 2 f0, so the oscillation runs
+faster than the small-signal tank. Attempt 4 of the frequency record (doc/attempts/model_frequency.rst) has the
+figures of each block's shift.
 
 Phase noise against offset
 --------------------------
 
 Run: ``python3 -m krivco.model_sweep build/model_sweep 1``, the last step of the same ``make model-sweep``, on the
 three corner runs above. Source: model estimates from extracted-core parameters at each corner's calibrated code.
-The model holds thermal noise only, so the curve falls 20 dB a decade at every offset. Below the flicker corner,
-which the model does not estimate, the real curve is steeper. The datasheet draws the same curves from CI's run.
+Below about 1 MHz the indirect FM rules and the curve falls 30 dB a decade; below 30 kHz the tail's reference
+flicker, which the gate-line filter's pole near 10 kHz no longer holds back, steepens it further. The datasheet
+draws the same curves from CI's run.
 
 .. list-table::
    :header-rows: 1
@@ -181,29 +223,67 @@ which the model does not estimate, the real curve is steeper. The datasheet draw
      - slow_cold (dBc/Hz)
      - fast_hot (dBc/Hz)
    * - 10 kHz
-     - -81.8
-     - -82.3
-     - -81.1
+     - -44.9
+     - -51.7
+     - -43.6
    * - 100 kHz
-     - -101.8
-     - -102.3
-     - -101.1
+     - -83.9
+     - -90.5
+     - -82.0
+   * - 300 kHz
+     - -100.6
+     - -105.3
+     - -99.2
    * - 1 MHz
-     - -121.8
-     - -122.3
-     - -121.1
+     - -115.3
+     - -117.9
+     - -114.5
+   * - 3 MHz
+     - -127.1
+     - -128.9
+     - -126.2
    * - 10 MHz
-     - -141.8
-     - -142.3
+     - -139.7
      - -141.1
+     - -138.7
+
+A PLL's loop suppresses the VCO's phase noise inside its bandwidth, so the figures below about 1 MHz matter to
+the loop's design rather than to the output.
+
+Transistor check of the conversion
+----------------------------------
+
+Run: ``make tail-fm`` on the tree of commit e572b54, outside CI (about 10 minutes for the three corners side by
+side). It calibrates as the model's transient does, then from 750 ns drives a 2 MHz sine of 0.2 mA peak into the
+tail node and reads the frequency deviation from the zero-crossing periods of the tank voltage, fitted to a sine
+at 2 MHz. Source: extracted core, transistor transient. This is apart from the model's own step, which it checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - modulated, df/dI_T (MHz/mA), phase
+     - model's step, df/dI_T (MHz/mA)
+   * - typical
+     - -8.98, -1.8 deg
+     - -9.19
+   * - slow_cold
+     - -3.95, -3.3 deg
+     - -4.35
+   * - fast_hot
+     - -10.50, -1.5 deg
+     - -10.57
+
+The modulated figure lies within 2% of the step at typical and fast_hot and 9% below it at slow_cold, so the step
+overstates the conversion there, if anything. The small lag is the varactor gates' pole near 4 MHz.
 
 Phase noise against tail code
 -----------------------------
 
 Run: the same sweep. For every code from the floor code 6 to 31 it runs a 130 ns transient at that fixed code
-(band 8, mid vtune) for V0 over the last 30 ns, and the tail DAC's .noise for I_T and the tail noise at 2 f0. The
-tank, gamma and the harmonics stay those of the calibrated code at typical. Every amplitude was settled within 2%
-over the last 60 ns. The sweep writes ``code_sweep.json``, from which the datasheet draws its curve.
+(band 8, mid vtune) for V0 over the last 30 ns, and the tail DAC's .noise for I_T, the tail noise at 2 f0 and at
+every offset. The tank, gamma, the harmonics and every sensitivity (df/dI_T among them) stay those of the
+calibrated code at typical. The sweep writes ``code_sweep.json``, from which the datasheet draws its curve.
 
 .. list-table::
    :header-rows: 1
@@ -212,145 +292,197 @@ over the last 60 ns. The sweep writes ``code_sweep.json``, from which the datash
      - I_T (mA)
      - V0 (V)
      - F
+     - thermal (dBc/Hz)
+     - tail (dBc/Hz)
      - L(1 MHz) (dBc/Hz)
    * - 6
      - 3.08
-     - 0.554
-     - 12.0
-     - -117.4
+     - 0.556
+     - 11.95
+     - -117.44
+     - -121.91
+     - -114.98
    * - 7
      - 3.59
-     - 0.652
-     - 13.0
-     - -118.4
+     - 0.655
+     - 13.00
+     - -118.50
+     - -121.19
+     - -115.37
    * - 8
      - 4.10
-     - 0.755
-     - 14.8
-     - -119.2
+     - 0.757
+     - 14.65
+     - -119.24
+     - -120.54
+     - -115.52
    * - 9
      - 4.62
-     - 0.851
-     - 15.9
-     - -119.9
+     - 0.853
+     - 15.76
+     - -119.96
+     - -119.97
+     - -115.61
    * - 10
      - 5.13
-     - 0.943
-     - 17.1
-     - -120.5
+     - 0.946
+     - 16.91
+     - -120.55
+     - -119.45
+     - -115.62
    * - 11
      - 5.64
-     - 1.031
-     - 18.1
-     - -121.0
+     - 1.033
+     - 17.94
+     - -121.06
+     - -118.99
+     - -115.57
    * - 12
      - 6.16
-     - 1.113
-     - 19.3
-     - -121.4
+     - 1.116
+     - 19.19
+     - -121.43
+     - -118.56
+     - -115.46
    * - 13 (calibrated)
      - 6.67
-     - 1.192
-     - 20.2
-     - -121.8
+     - 1.195
+     - 20.09
+     - -121.83
+     - -118.16
+     - -115.35
    * - 14
      - 7.18
-     - 1.269
-     - 21.1
-     - -122.1
+     - 1.270
+     - 20.94
+     - -122.18
+     - -117.79
+     - -115.23
    * - 15
      - 7.69
-     - 1.344
-     - 21.8
-     - -122.5
+     - 1.345
+     - 21.70
+     - -122.52
+     - -117.44
+     - -115.10
    * - 16
      - 8.20
-     - 1.420
-     - 21.8
-     - -123.0
+     - 1.422
+     - 21.84
+     - -122.98
+     - -117.10
+     - -114.97
    * - 17
      - 8.71
-     - 1.490
-     - 22.5
-     - -123.3
+     - 1.491
+     - 22.55
+     - -123.25
+     - -116.79
+     - -114.82
    * - 18
      - 9.21
-     - 1.558
-     - 23.3
-     - -123.5
+     - 1.559
+     - 23.38
+     - -123.48
+     - -116.49
+     - -114.66
    * - 19
      - 9.72
-     - 1.623
-     - 24.2
-     - -123.7
+     - 1.624
+     - 24.23
+     - -123.68
+     - -116.21
+     - -114.50
    * - 20
      - 10.22
      - 1.687
-     - 25.2
-     - -123.8
+     - 25.22
+     - -123.84
+     - -115.95
+     - -114.34
    * - 21
      - 10.72
      - 1.748
-     - 26.2
-     - -124.0
+     - 26.23
+     - -123.98
+     - -115.69
+     - -114.17
    * - 22
      - 11.22
      - 1.808
-     - 27.3
-     - -124.1
+     - 27.30
+     - -124.10
+     - -115.45
+     - -114.01
    * - 23
      - 11.72
      - 1.866
-     - 28.4
-     - -124.2
+     - 28.41
+     - -124.20
+     - -115.21
+     - -113.85
    * - 24
      - 12.21
      - 1.923
-     - 29.5
-     - -124.3
+     - 29.53
+     - -124.29
+     - -114.99
+     - -113.69
    * - 25
      - 12.70
      - 1.978
-     - 30.6
-     - -124.4
+     - 30.70
+     - -124.36
+     - -114.77
+     - -113.54
    * - 26
      - 13.19
-     - 2.032
-     - 31.8
-     - -124.4
+     - 2.031
+     - 31.89
+     - -124.43
+     - -114.56
+     - -113.39
    * - 27
      - 13.67
      - 2.084
-     - 33.0
-     - -124.5
+     - 33.07
+     - -124.50
+     - -114.37
+     - -113.24
    * - 28
      - 14.16
-     - 2.137
-     - 34.2
-     - -124.6
+     - 2.136
+     - 34.23
+     - -124.56
+     - -114.17
+     - -113.09
    * - 29
      - 14.64
-     - 2.187
-     - 35.4
-     - -124.6
+     - 2.186
+     - 35.41
+     - -124.62
+     - -113.99
+     - -112.95
    * - 30
-     - 15.11
-     - 2.237
-     - 36.5
-     - -124.7
+     - 15.12
+     - 2.236
+     - 36.55
+     - -124.67
+     - -113.81
+     - -112.82
    * - 31
      - 15.59
      - 2.285
-     - 37.7
-     - -124.7
+     - 37.69
+     - -124.73
+     - -113.64
+     - -112.68
 
-In band 8 the amplitude still rises at code 31, so the sweep does not reach the voltage-limited edge where Rael
-and Abidi place the optimum (their Figure 4). The pair term of F grows as I_T / V0 and the estimate flattens above
-code 20, but it keeps falling, and the lowest estimate is at code 31, 2.9 dB below the calibrated code. Two things
-bound this result. The sweep keeps the tank of the calibrated code, so it misses the loss that a pair driven into
-triode adds at large swings, which is what turns the curve up in the paper. The calibration target of 0.65 vdd is
-also set by the devices' voltage limits (the pair reaches 2.39 V drain to source at full code), which a larger
-swing would exceed. The calibrated code therefore gives up about 3 dB of the model's estimate for device stress.
+The thermal term keeps falling with code, but the tail's indirect FM grows with I_T, since the units' flicker
+current grows with it while df/dI_T is held at the calibrated code's value. The total is flat within 0.3 dB from
+code 7 to 14, lowest at code 10 (-115.6 dBc/Hz), and the calibrated code gives up 0.3 dB against it. That flat
+bottom rests on one sensitivity for every code; the real df/dI_T changes with amplitude, so the sweep says no more
+than that the calibrated code lies in the flat part.
 
 Planted fault
 -------------

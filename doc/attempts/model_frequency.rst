@@ -3,12 +3,12 @@ model_frequency
 
 Row: the model's frequency against the transient's at the calibrated code, within 1% at every corner (project
 configuration of the whole circuit, after "Physical Processes of Phase Noise in Differential LC Oscillators",
-section "Fundamental Sources of FM in Oscillators"). Attempt 4 meets it on the schematic at every corner; the row
-keeps its pending line until a run on the extracted core confirms it.
+section "Fundamental Sources of FM in Oscillators"). Attempt 4 meets it at every corner, on the schematic and on the
+extracted core, and the row has left the pending list.
 
 Each attempt computes the model's frequency in another way; the transient it is held against is the model bench's
 own, at the code that calibration reaches at that corner, with the pair, tail DAC and bank extracted in attempts 1
-to 3 and from their schematics in attempt 4.
+to 3, and from their schematics and then extracted in attempt 4.
 
 1. **Small-signal tank and Groszkowski's shift (replaced by attempt 4).** f0 from an AC run of the tank at band 8 and mid vtune
    with every block at its operating point, lowered by Groszkowski's shift from the pair current's harmonics.
@@ -64,6 +64,37 @@ to 3 and from their schematics in attempt 4.
    The pair's susceptance falls by 774, 993 and 361 uS (typical, slow_cold, fast_hot) and the varactor's rises by
    333, 298 and 295 uS; the detector adds about -36 uS and every linear block less than 3 uS, which is the
    driven run's numerical error. The model lies 0.17 to 0.18% above the transient at every corner.
+
+   The same bench on the extracted pair, tail DAC and bank (``make model-sweep`` on the tree of commit e572b54,
+   whose first step runs ``signoff sim signoff/krivco.toml model --corner CORNER`` at each corner):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typical
+        - slow_cold
+        - fast_hot
+      * - model against transient (%)
+        - +0.196
+        - +0.168
+        - +0.185
+      * - pair capacitance, small-signal / driven (fF)
+        - 113.0 / 52.7
+        - 114.5 / 34.6
+        - 111.1 / 83.8
+      * - tank's large-signal susceptance B, differential (uS)
+        - -633
+        - -904
+        - -190
+      * - reactive term / Groszkowski's shift (ppm)
+        - +9921 / -626
+        - +13456 / -509
+        - +3135 / -788
+      * - tank f0, model, transient (GHz)
+        - 2.4393, 2.4620, 2.4572
+        - 2.3106, 2.3406, 2.3367
+        - 2.5774, 2.5834, 2.5786
 
 Analysis: the tank's small-signal capacitance takes the pair at balance, where both devices conduct. Over a large
 swing each device spends most of the cycle cut off or in triode, and the tail node, which is commutated at twice

@@ -18,7 +18,7 @@ CML buffer drives the PLL's divider.
           | pair   bank  varactor  peak detector + replica ---> comparator ---> cmp
           |  |    band[3:0] vtune,vvar        ^ divider taps                     |
           |  +-- tail --+                                                        v
-          |     5-bit mirror DAC <-- code[4:0], en <-- krivco_cal (clk, en, floor) --> done, fail
+          |     5-bit mirror DAC <-- code[4:0], en, done <-- krivco_cal (clk, en, floor) --> fail
           |     iref 100 uA
 ```
 
@@ -127,6 +127,7 @@ The crossings of the specification's ranges are recorded in doc/crossings.rst.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 100 uA into the reference diode, from the chip's bias |
 | en | input | analog enable: tail DAC, buffer and detector; driven by the FSM's run output |
+| done | input | filter in: high after calibration, the tail DAC's gate line then hears its reference through 1 Mohm; driven by the FSM's done |
 | code[4:0] | input | tail DAC code, from the FSM |
 | band[3:0] | input | coarse band, 1 adds capacitance |
 | vtune | input | fine tuning, 0.2 V to vdd - 0.2 V |
@@ -144,7 +145,7 @@ The crossings of the specification's ranges are recorded in doc/crossings.rst.
 | cmp | input | sampled on the edge that ends each trial |
 | code[4:0], cmp_clk | output | to the analog block |
 | run | output | en after two flops of the clock, cleared at once when en falls; drives the analog en |
-| done, fail | output | calibration finished; full code did not pass |
+| done, fail | output | calibration finished (drives the analog done); full code did not pass |
 
 Rules of use:
 
