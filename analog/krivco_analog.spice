@@ -1,9 +1,9 @@
 .subckt krivco_analog vdd vss iref en done code0 code1 code2 code3 code4 band0 band1 band2 band3
 + vtune vvar cmp_clk cmp tankp tankn outp outn
 * CORE
-xpair tankp tankn tail vss krivco_pair
-xdac vdd vss iref en done code0 code1 code2 code3 code4 tail krivco_tail_dac
-xbank tankp tankn band0 band1 band2 band3 v60 v04 vss krivco_bank
+* The tail and the bank's switch nodes leave the core as ports, so benches probe them here
+xcore tankp tankn tail vdd vss iref en done code0 code1 code2 code3 code4 band0 band1 band2 band3 v60 v04
++ dp0 dp1 dp2 dp3 dn0 dn1 dn2 dn3 krivco_core
 xvaractor tankp tankn vtune vvar vss krivco_varactor
 
 * FIXED TANK CAPACITANCE
@@ -12,12 +12,12 @@ xfixedp tankp vss sky130_fd_pr__cap_mim_m3_1 w=35.06 l=35.06
 xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=35.06 l=35.06
 
 * AMPLITUDE DETECTION
-xdivider vdd vss v04 v50 v60 v70 vtrip krivco_divider
+xdivider vdd vss v04 v50 v60 v80 vtrip krivco_divider
 xdetector vdd vss en iref v50 vtrip tankp tankn peak ref krivco_peak_detector
 xcomparator vdd vss cmp_clk peak ref cmp krivco_comparator
 
 * OUTPUT
-xbuffer vdd vss en iref v70 tankp tankn outp outn krivco_buffer
+xbuffer vdd vss en iref v80 tankp tankn outp outn krivco_buffer
 
 * SUPPLY DECOUPLING
 * About 20 pF holds the rail through the tank's second-harmonic current
@@ -25,8 +25,8 @@ xdecap1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xdecap2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * ESTIMATED WIRE LOADS
-* The pair, tail DAC and bank carry their own extracted wiring, so the tank keeps only its route to the
-* off-core coil and the pair-to-DAC tail, which abuts, has none
+* The core carries its own extracted wiring, the tank route from pair to bank and the tail route among it,
+* so the tank keeps only its route from the core's coil pins to the off-core coil
 cwire_tankp tankp vss 70f
 cwire_tankn tankn vss 70f
 cwire_iref iref vss 30f
@@ -46,7 +46,7 @@ cwire_vvar vvar vss 20f
 cwire_v04 v04 vss 20f
 cwire_v50 v50 vss 20f
 cwire_v60 v60 vss 20f
-cwire_v70 v70 vss 20f
+cwire_v70 v80 vss 20f
 cwire_vtrip vtrip vss 10f
 cwire_peak peak vss 10f
 cwire_ref ref vss 10f

@@ -5,6 +5,7 @@
 .include ../analog/krivco_pair.spice
 .include ../analog/krivco_tail_dac.spice
 .include ../analog/krivco_bank.spice
+.include ../analog/krivco_core.spice
 .include ../analog/krivco_varactor.spice
 .include ../analog/krivco_divider.spice
 .include ../analog/krivco_peak_detector.spice

@@ -15,8 +15,8 @@ vband3 band_source3 0 {vdd*(floor(band/8)%2)}
 
 .control
 save v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v(en) v(xdut.tail)
-+ v(xdut.xbank.dp0) v(xdut.xbank.dn0) v(xdut.xbank.dp1) v(xdut.xbank.dn1) v(xdut.xbank.dp2) v(xdut.xbank.dn2)
-+ v(xdut.xbank.dp3) v(xdut.xbank.dn3) v(band0) v(band1) v(band2) v(band3) v(xdut.xvaractor.gp) v(xdut.xvaractor.gn)
++ v(xdut.dp0) v(xdut.dn0) v(xdut.dp1) v(xdut.dn1) v(xdut.dp2) v(xdut.dn2)
++ v(xdut.dp3) v(xdut.dn3) v(band0) v(band1) v(band2) v(band3) v(xdut.xvaractor.gp) v(xdut.xvaractor.gn)
 + v(xdut.xbuffer.gp) v(xdut.xbuffer.gn) v(xdut.xbuffer.common) v(xdut.xdetector.gatep) v(xdut.xdetector.gaten)
 + v(xdut.xdetector.holdp)
 + v(en_source) v(done) v(fail) v(cmp_clk) v(cmp) v(supply) i(vsupply) v(code0) v(code1) v(code2) v(code3) v(code4)
@@ -25,7 +25,7 @@ save v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v(en) v(xdut.tail)
 * steps onto every event, and an event that falls within rounding of a source's breakpoint gives
 * a step near 1e-23 s and stops the run.
 option chgtol=1e-14
-tran 10p 0.96u 0 7.13p
+tran 10p 0.96u 0 8.13p
 linearize
 write cal.raw
 .endc

@@ -29,7 +29,7 @@ xdone done_source 0 0 vdd_logic vdd_logic done sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(xdut.xdac.gate) v(xdut.tail) v(tankp) v(tankn) i(vsupply)
+save v(xdut.xcore.xdac.gate) v(xdut.tail) v(tankp) v(tankn) i(vsupply)
 tran 10p 710n 0 10p
 linearize
 
@@ -49,7 +49,7 @@ let count = vector(len) + 1
 let supply = -1000*i(vsupply)
 let sum = avg(supply)*count
 let supply_avg = (sum[n,len-1] - sum[0,len-1-n])/n
-let gate = 1000*v(xdut.xdac.gate)
+let gate = 1000*v(xdut.xcore.xdac.gate)
 let sum = avg(gate)*count
 let gate_avg = (sum[n,len-1] - sum[0,len-1-n])/n
 let tail = v(xdut.tail)

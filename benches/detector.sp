@@ -8,12 +8,25 @@ rbias nbias 0 1meg
 XD1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XD2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* TANK SHAPE
+* The tank after done at the calibrated code, band 8, in the cal bench at each corner: third harmonic and
+* second-harmonic common mode as shares of the differential fundamental, with their phases against it in
+* radians. shape is the half peak-to-peak of the differential wave over its fundamental. The supply names
+* the corner.
+.param third={vdd < 1.7 ? 0.0122 : vdd > 1.9 ? 0.0137 : 0.0126}
+.param third_phase={vdd < 1.7 ? 1.230 : vdd > 1.9 ? 1.867 : 1.599}
+.param second={vdd < 1.7 ? 0.0222 : vdd > 1.9 ? 0.0125 : 0.0181}
+.param second_phase={vdd < 1.7 ? 2.964 : vdd > 1.9 ? 3.074 : 3.014}
+.param shape={vdd < 1.7 ? 1.0018 : vdd > 1.9 ? 0.9938 : 0.9968}
+
 * TANK DRIVE
-* amp is the differential peak over vdd, cm the 5 GHz common-mode peak in volts, in phase with
-* both crests. Code 31 is driven at 1.3/1.8 of vdd a side, above the 1.1 V (slow_cold) and
-* 1.33 V (fast_hot) that the tank reaches there. The trip sweep then climbs in 2% steps from
-* 0.92 to 1.08 of the 0.612 trip, and the last two segments add 30 mV and 60 mV of common mode at the trip.
-vamp amp 0 pwl(0 0 5n 1.444 100n 1.444 101n 0.56304 200n 0.56304
+* amp is the differential half peak-to-peak over vdd, as the cal post measures it, and cm an extra 5 GHz
+* common-mode peak in volts, in phase with both crests. Code 31 is driven to 1.3/1.8 of vdd a side at the nodes,
+* above the 1.1 V (slow_cold) and 1.33 V (fast_hot) that the tank reaches there. The trip sweep then climbs in 2%
+* steps from 0.92 to 1.08 of the 0.612 trip, and the last two segments add 30 mV and 60 mV of common mode at the trip.
+* The full-code segment leaves out the tank's own common mode, which dips at the crests and would lower the
+* gates, so the gate rows stay as strict as with a pure cosine.
+vamp amp 0 pwl(0 0 5n 1.474 100n 1.474 101n 0.56304 200n 0.56304
 + 201n 0.57528 260n 0.57528
 + 261n 0.58752 320n 0.58752
 + 321n 0.59976 380n 0.59976
@@ -24,14 +37,27 @@ vamp amp 0 pwl(0 0 5n 1.444 100n 1.444 101n 0.56304 200n 0.56304
 + 621n 0.66096 680n 0.66096
 + 681n 0.612 800n 0.612)
 vcm cm 0 pwl(0 0 680n 0 681n 0.03 740n 0.03 741n 0.06 800n 0.06)
-btp tpsrc 0 v = {vdd} + 0.5*{vdd}*v(amp)*cos(1.5707963268e10*time) + v(cm)*cos(3.1415926536e10*time)
-btn tnsrc 0 v = {vdd} - 0.5*{vdd}*v(amp)*cos(1.5707963268e10*time) + v(cm)*cos(3.1415926536e10*time)
-rtp tpsrc tankp 10
-rtn tnsrc tankn 10
+bodd odd 0 v = {vdd}*v(amp)/{shape}*(0.5*cos(1.5707963268e10*time) + 0.5*{third}*cos(4.7123889804e10*time + {third_phase}))
+vshaped shaped 0 pwl(0 0 100n 0 101n 1)
+beven even 0 v = v(shaped)*{vdd}*v(amp)/{shape}*{second}*cos(3.1415926536e10*time + {second_phase}) + v(cm)*cos(3.1415926536e10*time)
+btp tpsrc 0 v = {vdd} + v(odd) + v(even)
+btn tnsrc 0 v = {vdd} - v(odd) + v(even)
+
+* SOURCE IMPEDANCE
+* Each side sees the tank through a coil half with its loss and the tank's capacitance a side, about 160 ohm
+* at 2.5 GHz and a few ohms at the harmonics. The figures below read the nodes, not the sources.
+lsp tpsrc lossp 1n
+rsp lossp tankp 1.571
+csp tpsrc tankp 4p
+lsn tnsrc lossn 1n
+rsn lossn tankn 1.571
+csn tnsrc tankn 4p
+vsensep tankp detp 0
+vsensen tankn detn 0
 
 * DUT
-xdiv vdd 0 v04 v50 v60 v70 vtrip krivco_divider
-xdet vdd 0 en nbias v50 vtrip tankp tankn peak ref krivco_peak_detector
+xdiv vdd 0 v04 v50 v60 v80 vtrip krivco_divider
+xdet vdd 0 en nbias v50 vtrip detp detn peak ref krivco_peak_detector
 
 * COMPARATOR LOAD
 * Strobed 15 ns before the end of each step, as the FSM strobes a trial
@@ -42,11 +68,16 @@ ccmp cmp 0 5f
 
 * PROBES
 bdiff diff 0 v = v(peak) - v(ref)
-bquad quad 0 v = (v(tpsrc) - v(tankp))/10*sin(1.5707963268e10*time)
+btank tank 0 v = v(tankp) - v(tankn)
+bcurrentc currentc 0 v = i(vsensep)*cos(1.5707963268e10*time)
+bcurrents currents 0 v = i(vsensep)*sin(1.5707963268e10*time)
+bvoltagec voltagec 0 v = v(tankp)*cos(1.5707963268e10*time)
+bvoltages voltages 0 v = v(tankp)*sin(1.5707963268e10*time)
 
 .control
 set num_threads=1
-save v(vdd) v(peak) v(diff) v(quad) v(xdet.gatep) v(xdet.gaten) i(vdd) v(cmp)
+save v(vdd) v(peak) v(diff) v(tank) v(currentc) v(currents) v(voltagec) v(voltages) v(xdet.gatep)
++ v(xdet.gaten) i(vdd) v(cmp)
 tran 10p 800n 0 10p
 meas tran supply avg v(vdd) from=0 to=10n
 
@@ -57,6 +88,9 @@ meas tran gpmin min v(xdet.gatep) from=50n to=100n
 meas tran gnmin min v(xdet.gaten) from=50n to=100n
 let gate_max_v = max(gpmax, gnmax)
 let gate_min_v = min(gpmin, gnmin)
+meas tran fullmax max v(tank) from=50n to=100n
+meas tran fullmin min v(tank) from=50n to=100n
+let full_code_amp = (fullmax - fullmin)/2/supply
 
 * peak minus ref as each strobe rises, and the decision after it
 meas tran d0 find v(diff) at=184.8n
@@ -87,7 +121,22 @@ let steps[5] = d5
 let steps[6] = d6
 let steps[7] = d7
 let steps[8] = d8
-let ratios = 0.612*(0.92 + 0.02*vector(9))
+
+* tank amplitude over the 15 ns before each strobe, as the cal post reads a trial
+let ratios = vector(9)
+let amax = 0
+let amin = 0
+let k = 0
+while k < 9
+  let stop = 185e-9 + 60e-9*k
+  let start = stop - 15e-9
+  unlet amax amin
+  meas tran amax max v(tank) from=$&start to=$&stop
+  meas tran amin min v(tank) from=$&start to=$&stop
+  let ratios[k] = (amax - amin)/2/supply
+  let k = k + 1
+end
+
 let decisions = vector(9)
 let decisions[0] = c0
 let decisions[1] = c1
@@ -120,6 +169,7 @@ while k < 8
 end
 
 if found
+  let trip_vdd = trip_ratio
   let trip_err_pct = 100*(trip_ratio/0.612 - 1)
   let mv_per_pct = 1000*slope*0.00612
 
@@ -146,12 +196,16 @@ if found
   meas tran pmax max v(peak) from=412n to=424n
   meas tran pmin min v(peak) from=412n to=424n
   let ripple_mv = 1000*(pmax - pmin)
-  meas tran quadavg avg v(quad) from=420n to=440n
-  let tank_load_ff = -2e15*quadavg/(0.5*0.612*supply*1.5707963268e10)
+  meas tran currentcavg avg v(currentc) from=420n to=440n
+  meas tran currentsavg avg v(currents) from=420n to=440n
+  meas tran voltagecavg avg v(voltagec) from=420n to=440n
+  meas tran voltagesavg avg v(voltages) from=420n to=440n
+  let susceptance = (currentcavg*voltagesavg - currentsavg*voltagecavg)/(voltagecavg^2 + voltagesavg^2)
+  let tank_load_ff = 1e15*susceptance/1.5707963268e10
   meas tran iddavg avg i(vdd) from=420n to=440n
   let idd_ua = -1e6*iddavg
 
-  print trip_ratio trip_err_pct mv_per_pct
+  print trip_vdd trip_err_pct mv_per_pct
   print trip_cm30_pct trip_cm60_pct
   print droop_mv_per_ns settle_ns ripple_mv
   print tank_load_ff idd_ua
@@ -159,7 +213,7 @@ else
   echo "error: peak - ref does not change sign over the sweep"
 end
 let gate_headroom_v = supply - gate_max_v
-print gate_min_v gate_max_v gate_headroom_v wrong_decisions
+print gate_min_v gate_max_v gate_headroom_v wrong_decisions full_code_amp
 .endc
 
 .end

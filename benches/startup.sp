@@ -30,8 +30,8 @@ xstrobe strobe_source 0 0 vdd_logic vdd_logic cmp_clk sky130_fd_sc_hd__buf_2
 
 .control
 save v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v(en) v(xdut.tail)
-+ v(xdut.xbank.dp0) v(xdut.xbank.dn0) v(xdut.xbank.dp1) v(xdut.xbank.dn1) v(xdut.xbank.dp2) v(xdut.xbank.dn2)
-+ v(xdut.xbank.dp3) v(xdut.xbank.dn3) v(band0) v(band1) v(band2) v(band3) v(xdut.xvaractor.gp) v(xdut.xvaractor.gn)
++ v(xdut.dp0) v(xdut.dn0) v(xdut.dp1) v(xdut.dn1) v(xdut.dp2) v(xdut.dn2)
++ v(xdut.dp3) v(xdut.dn3) v(band0) v(band1) v(band2) v(band3) v(xdut.xvaractor.gp) v(xdut.xvaractor.gn)
 + v(xdut.xbuffer.gp) v(xdut.xbuffer.gn) v(xdut.xbuffer.common) v(xdut.xdetector.gatep) v(xdut.xdetector.gaten)
 + v(xdut.xdetector.holdp)
 * Looser charge tolerance and a ceiling off round values, as on the cal bench

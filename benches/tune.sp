@@ -14,7 +14,7 @@ save v(en_source) v(done) v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v
 + v(code0) v(code1) v(code2) v(code3) v(code4)
 * Looser charge tolerance and a ceiling off round values, as on the cal bench
 option chgtol=1e-14
-tran 10p 1.82u 0 7.13p
+tran 10p 1.82u 0 8.13p
 linearize
 write tune.raw v(en_source) v(done) v(tankp) v(tankn) v(outp) v(outn) v(vdd_ip) v(vtune) v(band0) v(band1) v(band2)
 + v(band3) v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -43,9 +43,11 @@ the crossings.
 Final run
 ---------
 
-Run: ``make crossings`` in a clean clone of commit d2d5431, 2026-12-24, with the pair, tail DAC and bank drawn and
-extracted (fingers folded, see the design notes) and every other block from its schematic. Verdict: 10 of 11 rows
-met. The one miss is listed in ``signoff/pending``.
+Run: ``signoff run crossings/krivco_crossings.toml --only spec -v -j 3`` (the command of ``make crossings``, on
+three cores), 2026-12-25, on the tree of commit COMMIT_A, with the assembled core drawn and extracted as one cell
+(fingers folded, see the design notes) and every other block from its schematic. Verdict: 11 of 11 rows met, in
+1122 s. The buffer, the divider's taps and the detector bench are those of the same tree (design notes, section
+"Assembled core and repairs").
 
 .. list-table::
    :header-rows: 1
@@ -56,25 +58,25 @@ met. The one miss is listed in ``signoff/pending``.
      - slow_passives_low
      - fast_passives_high
    * - startup, t90 (ns), at most 200
-     - 5.75
-     - 5.78
-     - 5.39
-     - 6.88
+     - 8.64
+     - 7.18
+     - 6.34
+     - 8.92
    * - startup, full-code amplitude (V)
-     - 2.27
-     - 2.27
-     - 2.43
-     - 2.10
+     - 2.25
+     - 2.25
+     - 2.41
+     - 2.09
    * - startup, steady full-code stress (V)
-     - 2.36
-     - 2.38
-     - 2.50
-     - 2.26
+     - 2.35
+     - 2.37
+     - 2.49
+     - 2.24
    * - tune_high short deck, band 0 at code 8 (GHz), at least 2.60
-     - 2.716
-     - 2.959
-     - 2.975
-     - 2.700
+     - 2.705
+     - 2.946
+     - 2.963
+     - 2.690
    * - comparator, resolve time on 3 mV (ns), at most 2
      - 0.45
      - 0.48
@@ -86,25 +88,25 @@ met. The one miss is listed in ``signoff/pending``.
      - 0.29
      - 0.56
    * - detector, trip (share of vdd)
-     - 0.605
-     - 0.620
-     - 0.631
-     - 0.600
+     - 0.609
+     - 0.633
+     - 0.646
+     - 0.603
    * - detector, shift with 30 mV of 2f common mode (%)
-     - -3.2
-     - -3.0
-     - -3.2
-     - -3.0
+     - -2.9
+     - -2.7
+     - -2.9
+     - -2.7
    * - detector, droop (mV/ns) and settling after trial 0 (ns)
-     - 16.1, 44
-     - 13.7, 40
-     - 16.8, 33
-     - 13.4, 54
+     - 16.3, 45
+     - 13.9, 41
+     - 17.0, 33
+     - 13.5, 55
    * - detector, follower gate low and headroom at full code (V)
-     - 0.063, 0.073
-     - 0.078, 0.092
-     - 0.076, 0.090
-     - 0.064, 0.075
+     - 0.062, 0.071
+     - 0.072, 0.085
+     - 0.071, 0.084
+     - 0.062, 0.072
    * - detector, wrong decisions over the sweep, at most 0
      - 0
      - 0
@@ -123,47 +125,56 @@ met. The one miss is listed in ``signoff/pending``.
      - 9
      - 18
      - 7
-     - 13
+     - 14
    * - amplitude error (%), within 10
-     - -5.21
-     - -3.06
-     - +0.56
-     - -3.33
+     - -6.13
+     - -4.21
+     - +0.51
+     - +3.05
    * - cal_time (ns), at most 1000
      - 630
      - 530
      - 630
      - 630
    * - pushing (MHz/V), at most 60
-     - 8.5
-     - 1.2
-     - 9.2
-     - 3.0
+     - 0.8
+     - 2.8
+     - 2.5
+     - 4.8
    * - swing at the divider (V), at least 0.40
-     - 0.873
-     - 0.870
-     - 0.525
-     - 0.514
+     - 0.911
+     - 0.904
+     - 0.638
+     - 0.643
    * - stress after done (V), at most 1.98
      - 1.72
-     - 2.01 (missed)
+     - 1.93
      - 1.42
-     - 1.65
+     - 1.58
    * - stress in steady trial 0 (V)
-     - 2.90
-     - 2.09
-     - 2.77
-     - 2.18
+     - 2.86
+     - 2.05
+     - 2.74
+     - 2.14
+   * - trip between trials, cal post (share of vdd)
+     - 0.609
+     - 0.617
+     - 0.621
+     - 0.626
 
-The miss is an on bank switch in band 15 at a 1.98 V supply: its gate sits at vdd and its drains dip about 30 mV
-below ground with the tank's common mode. Every off switch, the pair, the varactor, the buffer and the detector
-stay within 1.98 V after calibration.
+The detector bench's trip lies within 0.012 of vdd of the cal trials' trip at both crossings where both ran
+(0.609 against 0.609 and 0.617; 0.633 against 0.621 and 0.626). The largest amplitude error is -6.1%, at
+slow_cold_high_supply in band 0. Every stress after calibration stays within 1.98 V; the on bank switch in band 15
+at a 1.98 V supply, the miss of the earlier runs below, reads 1.93 V.
 
-The on bits' plates now rest at a divider tap of 0.04 vdd instead of vss (design notes, section "Repairs of the
-first circuit"). We reran only the missed case, ``signoff sim crossings/krivco_crossings.toml cal --corner
-slow_cold_high_supply --samples 0 --at edge=2``, on the tree of commit c174d68 with the redrawn bank extracted:
-stress after done 1.931 V (met), landing code 18, amplitude error -3.60%, pushing 2.6 MHz/V, swing at the divider
-0.868 V, cal_time 530 ns. The other cases of the table were not rerun after this change.
+Earlier runs
+------------
+
+``make crossings`` in a clean clone of commit d2d5431, 2026-12-24, with the pair, tail DAC and bank extracted
+apart, met 10 of 11 rows. The miss was the stress after done on the on bank switch in band 15 at
+slow_cold_high_supply, 2.008 V: its gate sits at vdd and its drains dipped about 30 mV below ground with the
+tank's common mode. The on bits' plates then moved to a tap of 0.04 vdd (design notes, section "Repairs of the
+first circuit"), and a rerun of that case alone on commit c174d68 read 1.931 V.
 
 First run and what it changed
 -----------------------------

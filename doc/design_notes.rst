@@ -233,6 +233,15 @@ Simulation time
   error moving from -3.5% to +3.3%. Both are within the 10% of the specification, and the mismatch samples show
   how far the landing moves with a millivolt at the comparator.
 
+- **CI ran 31.5 minutes once the quiet tail landed.** The clean-clone run of commit 681005c took 1891 s on 8
+  cores: the model bench's new runs and the DAC's resistance configuration added about 1900 CPU seconds, and the
+  machine was busy to the end. The cal, tune and model transients are held at their step ceiling, so the ceiling
+  of those decks is now 8.13 ps instead of 7.13 ps, still off the 10 ps grid. One cal run at typical on the same
+  tree (`signoff sim signoff/krivco.toml cal --corner typical --samples 0`, 2026-12-24) took 11.7% fewer steps;
+  the output frequency moved from 2.4572 to 2.4565 GHz (-0.7 MHz, inside the 2 MHz above), the amplitude error from
+  +2.81% to +2.77%, pushing from 13.49 to 13.40 MHz/V, and the landing code stayed 13. The startup bench keeps
+  7.13 ps, since it is short.
+
 Phase-noise model
 -----------------
 
@@ -275,3 +284,44 @@ the entry names a corner.
   each gate's 19 kohm resistor is worth about -125 dBc/Hz and the two about -122 dBc/Hz at 1 MHz, not the -126
   estimated from half the KVCO. The vvar window still moves by 1.5 to 3.4% of its step 140 ns after it, so the
   gate terms may read 0.1 to 0.3 dB low.
+
+Assembled core and repairs
+--------------------------
+
+- **The pair's tail had nowhere to go.** Its tail bus lay between the two tank buses, so a route could leave it
+  only sideways or over one tank bus, and either would load one side more than the other. The pair is now turned
+  a quarter turn: tankp's bus lies on the left, tankn's on the right and the tail bus on the centre line, which the
+  tail leaves downwards to the DAC and the tank routes upwards to the bank, whose halves are mirrored about the
+  same line. The extraction gives tankp 148.34 fF and tankn 148.42 fF of wiring, -0.07 fF apart (``make extract``).
+- **The tail route's met3 came too close to the tail vias.** The route's met3 ended within met3 spacing of the
+  outer source strips' via2, so the tail bus now runs 0.1 um past the outer strips and encloses them.
+- **A split switch crowded its neighbour.** With each bank switch drawn as two mirrored halves, bit 0's switch grew
+  and its substrate ring came within spacing of bit 1's lane; its centre moved from 3.875 to 4.3 um.
+- **Magic counted a net's junctions twice again.** In the assembled core a shorted dummy finger took the whole
+  junction area of its net once more besides each finger's share (26.65 um2 on the pair's tail, 98.3 um2 in the
+  core). A shorted dummy carries no current, so the folding now drops a device whose drain, gate and source are
+  one net, as LVS does, and writes nine significant figures.
+- **Probes changed name with the netlist.** A bank node read xdut.xcore.xbank_dp0 with the core extracted and
+  xdut.xcore.xbank.dp0 with the bank alone. The bank's switch nodes are now ports of the bank and of the core, and
+  the benches read xdut.dp0 to xdut.dp3 and xdut.dn0 to xdut.dn3 whichever netlist stands for the core.
+- **The pair's gain hid the bank's loss.** The model leaves the pair's negative conductance out of the tank and
+  keeps only its susceptance. In the assembled core the pair and the bank are one block, so the same rule dropped
+  the bank's loss as well. The core's conductance is now read from a second AC run at code 0, where the pair
+  carries no tail current and only its junctions and wires load the tank. At typical the core takes 12.7% of
+  the tank's loss and the inductor 86.0% (model bench on the assembled core's extraction).
+- **The buffer's tail mirror had no headroom at slow_cold.** With the gates on v70 and a series en switch, the
+  mirror had about 0.10 V across it after done at slow_cold and gave about 1.8 mA instead of 2.5. The gates now
+  rest on v80, the pair is 20/0.15, and en switches the mirror's gate through 50 kohm, so no switch sits in the
+  tail. One cal run at slow_cold (``make cal CORNER=slow_cold``, 2026-12-25, extracted core) reads 0.33 V across
+  the tail after done, 0.28 V at its lowest, and 0.84 V of differential swing at the divider.
+- **The bank's rest tap moved the trip.** The on-plates rested on v04, a tap of the string that also gives v50 and
+  vtrip, and the charge that the plates trade at a band change moved the trip by up to 42 mV. v04 and v60 now come
+  from a 25-unit string of their own. A cal run that turns band 7 to band 8 1 ns before enable (every bit toggles;
+  ``signoff sim signoff/krivco.toml cal_band_change`` at each corner, 2026-12-25, extracted core) moves vtrip -
+  v50 by at most 4.7 mV up and 4.2 mV down during the search (fast_hot), and lands at +0.76%, +2.39% and +1.57%
+  of amplitude at fast_hot, typical and slow_cold; at slow_cold the settled band gives +1.57% as well.
+- **Start-up slowed by about 1.6 ns.** At slow_cold the start-up bench reads 8.22 ns at code 31 and 17.36 ns at
+  the floor code in band 15 (``make startup``, 2026-12-25), against 6.65 and 15.99 ns in the CI run of commit
+  681005c. The same bench with that commit's buffer file reads 7.92 and 16.55 ns, so the buffer's new tail (its
+  gate charging through 50 kohm) takes 0.3 to 0.8 ns. The rest came with the assembled core's extraction and the
+  divider's new taps, which were not run apart. Both stay far inside 200 ns.

@@ -223,7 +223,8 @@ Review of the drawn core
 
 The landed design of the drawn core was read with one CI run's raw files and logs, by three readers side by
 side (circuits, layout, model), and the planned repairs were then worked through by arithmetic. The findings
-marked "next" are taken with the assembled core and are not repaired here.
+first marked "next" (D3's pair strips, D5, D8 to D11, the rest of D12, P5) were taken with the assembled core;
+each row says what was done and what was not.
 
 .. list-table::
    :header-rows: 1
@@ -259,9 +260,11 @@ marked "next" are taken with the assembled core and are not repaired here.
        0.26 um met1 jumper, 11 times; the vdd track to the dumps 5.7 times; the pair's drain strips 1.37 times).
      - fatal
      - The tail DAC is redrawn with every bias and tail wire and via rated against the kit's figures derated to
-       100 C, and its script prints the worst ratio (0.90). The pair's drain strips are taken with the assembled
-       core (next).
-     - the script's current table; DRC and LVS of krivco_tail_dac in CI
+       100 C, and its script prints the worst ratio (0.90). With the assembled core every tank and tail wire and
+       via of the pair and of the core script is rated the same way: the pair's drain strips are met1 and met2 of
+       0.29 um each (1.0 mA, worst ratio 0.91), and the core's worst is 0.58, the tail's 3 um met3 exit.
+     - the scripts' current tables (``make layout``); DRC and LVS of krivco_tail_dac, krivco_pair and
+       krivco_core in CI
    * - D4
      - The units' sources returned on 0.5 um rails to one edge, a source rise of 18 to 51 mV that the common
        centroid does not cancel.
@@ -274,8 +277,12 @@ marked "next" are taken with the assembled core and are not repaired here.
    * - D5
      - The core is never assembled, so the tank and tail routes are unchecked.
      - serious
-     - Next: the assembled core.
-     - krivco_core stays on the pending list
+     - layout/core.py draws krivco_core: the pair turned a quarter turn so that its tail bus lies on the centre
+       line and leaves downwards to the DAC (3 um met3 and met4, widening to 6 um), the tank routes mirrored about
+       that line up to the bank's sheets and the coil pins, vss straps joining the three rings. Its configuration
+       holds the locked tune_low row on the extracted core, and the whole circuit simulates that extraction. The
+       extraction gives tankp 148.34 fF and tankn 148.42 fF of wiring, -0.07 fF apart.
+     - krivco_core: DRC, LVS and tune_low at every corner in CI; ``make extract`` prints the tank capacitance
    * - D6
      - After done the dump replicas carry 9.2 mA, 16.6 mW of the 32.4 mW at typical.
      - serious
@@ -294,31 +301,46 @@ marked "next" are taken with the assembled core and are not repaired here.
    * - D8
      - The buffer's tail mirror has about 0.10 V across it after done at slow_cold.
      - minor
-     - Next.
-     -
+     - The gates rest on v80 instead of v70, the pair is 20/0.15, and en switches the mirror's gate through
+       50 kohm instead of a switch in series with the tail. The tail now has 0.33 V across it at slow_cold after
+       done (0.28 V at its lowest), and the swing comment gives the simulated swings.
+     - cal.buffer_tail_v and buffer_tail_min_v at every corner in CI; ``make cal CORNER=slow_cold``,
+       2026-12-25 (design notes, section Assembled core and repairs)
    * - D9
      - The bank's on-plates rest on v04, a tap of the string that sets the trip, so a band change moves the trip.
      - minor
-     - Next.
-     -
+     - v04 and v60 come from a 25-unit string of their own. A cal case that turns band 7 to band 8 (every bit
+       toggles) 1 ns before enable moves vtrip - v50 by at most 4.7 mV over the search at every corner, and the
+       amplitude lands within 0.01% of the settled band's at slow_cold.
+     - amplitude_after_band_change at fast_hot in CI; the same bench at typical and slow_cold, 2026-12-25
    * - D10
      - The detector bench drives a pure cosine while the tank carries harmonics and common mode.
      - minor
-     - Next.
-     -
+     - The bench now drives the tank's third harmonic and second-harmonic common mode, as shares and phases read
+       from a cal run's tank at each corner, through a coil half and the tank's capacitance a side, and reads the
+       amplitude as the cal post does. It prints trip_vdd beside the cal bench's trip_vdd, read between trials
+       from peak - ref.
+     - detector.trip_vdd and cal.trip_vdd at every corner in CI
    * - D11
      - Layout details: the DAC's LSB one slot off centre, no dummy MIM ring in the bank, uneven bank switch strips,
        devices drawn twice in two ways, placements without reasons, six significant figures in the folding.
      - minor
-     - Next, except that the tail DAC's bit drivers now sit in a file of their own (layout/logic_rows.py) and
-       tail_dac.py holds no placer.
-     - DRC and LVS; tests
+     - Done: the bit drivers in a file of their own (layout/logic_rows.py); each bank switch two mirrored halves,
+       so that both nets own an outer strip and their junctions are equal; pfet, ntap and nwell one helper each
+       in layout/parts.py; nine significant figures in the folding, whose test case keeps the number as Magic
+       writes it; a reason beside each placement constant of the new core script (the blocks' scripts were not
+       read again for this). Not done: the dummy MIM ring
+       around the bank's arrays, which would cover the tank routes' and pins' edges of the assembled core, and
+       the DAC's LSB split across the centre, which needs the array's slots drawn again; both stay findings of
+       this review.
+     - DRC and LVS in CI; tests
    * - D12
      - Documents claimed what the runs did not back, and the model's measure() had no test with known answers.
      - minor
      - The sentences on flicker are corrected in the model record and the datasheet. measure() is tested on a
        synthetic set of runs that catches a factor of 2 in R, C, gamma or gm, and the Groszkowski test now checks
-       a shift. The crossings table and the buffer's swing comment are next.
+       a shift. The buffer's swing comment gives the simulated swings (D8), and the crossings were run again on
+       the assembled core and their record replaced.
      - tests; reading
    * - D13
      - The varactor's 19 kohm gate-bias resistors put about 18 nV/rtHz on each gate at 1 MHz, unfiltered.
@@ -357,5 +379,6 @@ marked "next" are taken with the assembled core and are not repaired here.
    * - P5
      - Probes of an extracted cell's inner nets change name between configurations.
      - serious
-     - Next, with the assembled core.
-     -
+     - The bank's switch nodes dp0 to dp3 and dn0 to dn3 are ports of the bank and of krivco_core, so every
+       bench reads xdut.dp0 and the like whichever netlist stands for the core. The tail was a port already.
+     - cal and startup in CI, on the core's extraction

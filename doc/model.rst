@@ -108,7 +108,9 @@ and runs them in this order:
      - the level above with every block on the tank behind its own sense source, one volt across the tank,
        AC from 1.5 to 21.5 GHz
      - f0, R and Q from the tank's admittance (the pair's negative conductance left out), the loss of each block,
-       and the tank's admittance at the harmonics
+       and the tank's admittance at the harmonics. The assembled core holds the pair with the bank behind one
+       sense source, so the same AC runs are repeated at code 0, where the pair carries no current, and the
+       core's loss is read there; its susceptance is read at the landing code
    * - drive
      - the same sensed level above driven by a sine of V0 at the small-signal f0
      - each block's fundamental susceptance, and their sum B

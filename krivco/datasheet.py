@@ -1,7 +1,10 @@
 import csv
 import json
+import os
 import re
+import shutil
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -12,6 +15,8 @@ from krivco.measure import MeasureError, cycle_amplitudes, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
+OUTPUTS = ("datasheet.md", "datasheet_tuning.png", "datasheet_calibration.png", "datasheet_phase_noise.png",
+           "datasheet_pn_code.png")
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SUPPLY = {"typical": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
 TUNE_MARGIN_V = 0.2  # vtune runs from 0.2 V to vdd - 0.2 V
@@ -266,10 +271,9 @@ def replace_block(text, name, body, inline=False):
 
 
 # CURVES
-def save(figure, name):
+def save(figure, path):
     import matplotlib.pyplot as plt
 
-    path = DOC / name
     for dpi in (110, 90, 70):
         figure.savefig(path, dpi=dpi)
         if path.stat().st_size <= PICTURE_LIMIT:
@@ -279,7 +283,7 @@ def save(figure, name):
     plt.close(figure)
 
 
-def plot_tuning(bands_by_corner, label):
+def plot_tuning(bands_by_corner, label, folder):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 3, figsize=(11, 4), sharey=True)
@@ -294,10 +298,10 @@ def plot_tuning(bands_by_corner, label):
     axes[0].set_ylabel("frequency (GHz)")
     figure.suptitle(f"Bands 0 (top) to 15, ends of vtune joined by lines; {label}", fontsize=9)
     figure.tight_layout()
-    save(figure, "datasheet_tuning.png")
+    save(figure, folder / "datasheet_tuning.png")
 
 
-def plot_calibration(raw_path, trials, vdd, label):
+def plot_calibration(raw_path, trials, vdd, label, folder):
     import matplotlib.pyplot as plt
 
     waves = read_raw(raw_path)
@@ -319,10 +323,10 @@ def plot_calibration(raw_path, trials, vdd, label):
     bottom.set_xlabel("time (ns)")
     figure.suptitle(f"Calibration at typical, band 8; strobes pass (o) or fail (x); {label}", fontsize=9)
     figure.tight_layout()
-    save(figure, "datasheet_calibration.png")
+    save(figure, folder / "datasheet_calibration.png")
 
 
-def plot_phase_noise(models, label):
+def plot_phase_noise(models, label, folder):
     import matplotlib.pyplot as plt
 
     offsets = model.offsets(1e4, 1e7)
@@ -342,10 +346,10 @@ def plot_phase_noise(models, label):
     figure.suptitle(f"Model estimate, thermal and indirect FM (dotted: thermal alone); {label}",
                     fontsize=8)
     figure.tight_layout()
-    save(figure, "datasheet_phase_noise.png")
+    save(figure, folder / "datasheet_phase_noise.png")
 
 
-def plot_code_sweep(landing, codes, label):
+def plot_code_sweep(landing, codes, label, folder):
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(7, 4))
@@ -362,14 +366,63 @@ def plot_code_sweep(landing, codes, label):
     axis.grid(True, linewidth=0.3)
     figure.suptitle(f"Phase-noise estimate against tail code at typical; {label}", fontsize=8)
     figure.tight_layout()
-    save(figure, "datasheet_pn_code.png")
+    save(figure, folder / "datasheet_pn_code.png")
 
 
-def main(arguments):
+# PUBLISHING
+def need_input(path, target):
+    if not Path(path).exists():
+        raise MeasureError(f"{path} missing: run {target}")
+
+
+def replace_all(doc, names, build):
+    """Let build write every named file into a fresh folder, then move them all into doc; a failure changes none."""
+    doc = Path(doc)
+    parent = doc.parent / "build"
+    parent.mkdir(parents=True, exist_ok=True)
+    staging = Path(tempfile.mkdtemp(prefix="datasheet-", dir=parent))
+    try:
+        build(staging)
+        missing = [name for name in names if not (staging / name).is_file()]
+        if missing:
+            raise MeasureError(f"the datasheet's build wrote no {', '.join(missing)}")
+        previous = staging / "previous"
+        previous.mkdir()
+        for name in names:
+            if (doc / name).exists():
+                shutil.copy2(doc / name, previous / name)
+        moved = []
+        try:
+            for name in names:
+                os.replace(staging / name, doc / name)
+                moved.append(name)
+        except OSError as error:
+            for name in moved:
+                if (previous / name).exists():
+                    os.replace(previous / name, doc / name)
+                else:
+                    (doc / name).unlink()
+            raise MeasureError(f"cannot move the new datasheet into {doc}: {error}") from None
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+
+
+def main(arguments, doc=DOC):
     if len(arguments) != 4:
         raise MeasureError('usage: python3 -m krivco.datasheet RUN_FOLDER "RUN LABEL" SWEEP_FOLDER "SWEEP LABEL"')
     run, label = Path(arguments[0]), arguments[1]
     sweep_folder, sweep_label = Path(arguments[2]), arguments[3]
+
+    # INPUTS
+    need_input(run, "make check")
+    need_input(run / "spec" / "values.csv", "make check")
+    need_input(sweep_folder, "make model-sweep")
+    need_input(sweep_folder / "code_sweep.json", "make model-sweep")
+    try:
+        import matplotlib
+    except ImportError:
+        raise MeasureError("matplotlib missing: run bash tools/setup, or pip install matplotlib") from None
+    matplotlib.use("Agg")
     rows = read_values(run / "spec" / "values.csv")
     limits = read_limits([ROOT / "signoff" / "krivco.limits.toml", ROOT / "signoff" / "krivco.toml"])
     bands = {corner: read_bands(run / "spec" / "tune" / corner / "post.log") for corner in CORNERS}
@@ -377,14 +430,13 @@ def main(arguments):
     models = {corner: read_oscillator(run / "spec" / "model" / corner) for corner in CORNERS}
     landing, codes = read_code_sweep(sweep_folder / "code_sweep.json")
     common = common_mode_range(run)
+    template = Path(doc) / "datasheet.md"
+    try:
+        text = template.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {template}: {error}") from None
 
-    plot_tuning(bands, label)
-    plot_calibration(run / "spec" / "cal" / "typical" / "cal.raw", trials, SUPPLY["typical"], label)
-    plot_phase_noise(models, label)
-    plot_code_sweep(landing, codes, sweep_label)
-
-    sheet = DOC / "datasheet.md"
-    text = sheet.read_text()
+    # TABLES AND CURVES
     stamp = f"Generated by krivco/datasheet.py from {label}."
     text = replace_block(text, "rows", f"{stamp}\n\n{row_table(rows, limits)}")
     text = replace_block(text, "bands", f"{stamp} Frequencies in GHz, KVCO in MHz/V.\n\n{band_table(bands)}")
@@ -396,7 +448,15 @@ def main(arguments):
                          f"{input_noise_table(models)}")
     text = replace_block(text, "common", f"{common[0]:.2f} to {common[1]:.2f} V over the corners and band edges "
                          f"({label})", inline=True)
-    sheet.write_text(text)
+
+    def build(folder):
+        plot_tuning(bands, label, folder)
+        plot_calibration(run / "spec" / "cal" / "typical" / "cal.raw", trials, SUPPLY["typical"], label, folder)
+        plot_phase_noise(models, label, folder)
+        plot_code_sweep(landing, codes, sweep_label, folder)
+        (folder / "datasheet.md").write_text(text)
+
+    replace_all(doc, OUTPUTS, build)
 
 
 if __name__ == "__main__":

@@ -54,6 +54,12 @@ def fold(text):
     for line in lines[lines.index(header[0]) + 1:-1]:
         if line[0] in "xX" and "fet_" in line:
             name, drain, gate, source, bulk, model, parameters = parse_device(line)
+
+            # Magic gives one shorted dummy the whole junction area of its net once more, besides each finger's
+            # share (the pair's tail took 26.65 um2 twice). A shorted dummy carries no current, so it is dropped
+            # with that copy, as LVS drops it; its own strips' 2 um2 go with it.
+            if drain == gate == source:
+                continue
             ends = tuple(sorted((drain, source)))
             if ends != (drain, source):
                 parameters["ad"], parameters["as"] = parameters.get("as", 0.0), parameters.get("ad", 0.0)
@@ -69,9 +75,9 @@ def fold(text):
             raise NetlistError(f"unexpected element: {line}")
     body = [header[0]]
     for index, ((model, gate, bulk, (drain, source), length), sizes) in enumerate(devices.items()):
-        body.append(f"X{index} {drain} {gate} {source} {bulk} {model} l={length:g} w={sizes['w']:.6g} "
-                    f"nf={sizes['nf']:.0f} ad={sizes['ad']:.6g} as={sizes['as']:.6g} pd={sizes['pd']:.6g} "
-                    f"ps={sizes['ps']:.6g}")
+        body.append(f"X{index} {drain} {gate} {source} {bulk} {model} l={length:g} w={sizes['w']:.9g} "
+                    f"nf={sizes['nf']:.0f} ad={sizes['ad']:.9g} as={sizes['as']:.9g} pd={sizes['pd']:.9g} "
+                    f"ps={sizes['ps']:.9g}")
     body += others
     body.append(lines[-1])
     return "\n".join(body) + "\n"

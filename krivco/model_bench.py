@@ -12,8 +12,8 @@ from krivco.measure import MeasureError, amplitude, crossings, frequency, harmon
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
-LIBRARY = ["krivco_inductor", "krivco_pair", "krivco_tail_dac", "krivco_bank", "krivco_varactor", "krivco_divider",
-           "krivco_peak_detector", "krivco_comparator", "krivco_buffer"]
+LIBRARY = ["krivco_inductor", "krivco_pair", "krivco_tail_dac", "krivco_bank", "krivco_core", "krivco_varactor",
+           "krivco_divider", "krivco_peak_detector", "krivco_comparator", "krivco_buffer"]
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BOLTZMANN = 1.380649e-23
 HARMONICS = 7
@@ -214,7 +214,7 @@ def block_admittances(waves, blocks):
     return found
 
 
-BLOCK_NAMES = {"coil": "inductor", "xpair": "pair", "xbank": "bank", "xvaractor": "varactor",
+BLOCK_NAMES = {"coil": "inductor", "xpair": "pair", "xcore": "core", "xbank": "bank", "xvaractor": "varactor",
                "xdetector": "detector", "xbuffer": "buffer"}
 
 
@@ -228,13 +228,28 @@ def group(name):
     return name
 
 
-def tank(fundamental, harmonic_waves, blocks, pair="xpair"):
+def pair_block(blocks):
+    """The block that holds the pair: the assembled core where the level above places one."""
+    return "xcore" if "xcore" in blocks else "xpair"
+
+
+def tank(fundamental, harmonic_waves, blocks, pair="xpair", quiet=None):
     """f0, the differential conductance and its split by block, C and L, and the admittance for harmonics.
 
     The pair's conductance is the negative one that sustains the oscillation, so only its susceptance joins
-    the tank."""
+    the tank. Where the pair shares a block with the bank, quiet holds the same runs with no tail current
+    (fundamental and harmonic waves), and that block's conductance is read there."""
     frequency_hz = fundamental["frequency"]
     parts = block_admittances(fundamental, blocks)
+    loss = {}
+    if quiet is not None:
+        loss = {"fundamental": block_admittances(quiet[0], [pair])[pair].real,
+                "harmonics": block_admittances(quiet[1], [pair])[pair].real}
+        for waves, key in ((quiet[0], "fundamental"), (quiet[1], "harmonics")):
+            reference = fundamental if key == "fundamental" else harmonic_waves
+            if waves["frequency"].shape != reference["frequency"].shape or \
+                    not np.allclose(waves["frequency"], reference["frequency"]):
+                raise MeasureError(f"the quiet tank run's {key} points differ from the tank run's")
     susceptance = sum(value.imag for value in parts.values())
     turns = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
     if turns.size != 1:
@@ -245,22 +260,25 @@ def tank(fundamental, harmonic_waves, blocks, pair="xpair"):
     f0 = frequency_hz[index] + share * (frequency_hz[index + 1] - frequency_hz[index])
     omega = 2 * np.pi * frequency_hz
     slope = float(np.interp(f0, frequency_hz, np.gradient(susceptance, omega)))
-    conductance = {group(name): 0.0 for name in parts if name != pair}
+    conductance = {group(name): 0.0 for name in parts if name != pair or loss}
     for name, value in parts.items():
         if name != pair:
             conductance[group(name)] += float(np.interp(f0, frequency_hz, value.real))
+        elif loss:
+            conductance[group(name)] += float(np.interp(f0, frequency_hz, loss["fundamental"]))
     total = sum(conductance.values())
     if not total > 0 or not slope > 0:
         raise MeasureError(f"the tank is not a lossy resonator: G = {total:.4g} S, dB/dw = {slope:.4g}")
     c_diff = slope / 2
     l_diff = 1 / ((2 * np.pi * f0) ** 2 * c_diff)
 
-    def passive(waves):
+    def passive(waves, key):
         values = block_admittances(waves, blocks)
-        return sum(value if name != pair else 1j * value.imag for name, value in values.items())
+        pair_loss = loss.get(key, 0.0)
+        return sum(value if name != pair else pair_loss + 1j * value.imag for name, value in values.items())
 
     scale = np.concatenate((fundamental["frequency"], harmonic_waves["frequency"]))
-    admittance = np.concatenate((passive(fundamental), passive(harmonic_waves)))
+    admittance = np.concatenate((passive(fundamental, "fundamental"), passive(harmonic_waves, "harmonics")))
     at_f0 = {name: float(np.interp(f0, frequency_hz, value.imag)) for name, value in parts.items()}
     return {"f0": f0, "g_diff": total, "conductance": conductance, "c_diff": c_diff, "l_diff": l_diff,
             "scale": scale, "admittance": admittance, "susceptance": at_f0}
@@ -503,8 +521,12 @@ def measure(run):
 
     # SMALL-SIGNAL TANK
     sensed, blocks = sensed_analog(source)
+    holder = pair_block(blocks)
     run.simulate("tank", {"tail_code": state["code"]}, sensed)
-    result = tank(run.read("tank_fundamental.raw"), run.read("tank_harmonics.raw"), blocks)
+    quiet = None
+    if holder != "xpair":
+        quiet = (run.read("tank_quiet_fundamental.raw"), run.read("tank_quiet_harmonics.raw"))
+    result = tank(run.read("tank_fundamental.raw"), run.read("tank_harmonics.raw"), blocks, holder, quiet)
 
     # LARGE-SIGNAL TANK
     run.simulate("drive", {"tail_code": state["code"], "v_drive": state["v0"], "f_drive": result["f0"]}, sensed)
@@ -574,8 +596,8 @@ def measure(run):
         "groszkowski_ppm": model.groszkowski_shift(osc) * 1e6,
         "reactive_ppm": model.reactive_shift(osc) * 1e6,
         "b_large_signal_us": b_diff * 1e6,
-        "c_pair_small_ff": result["susceptance"]["xpair"] / omega * 1e15,
-        "c_pair_large_ff": driven["xpair"].imag / omega * 1e15,
+        f"c_{group(holder)}_small_ff": result["susceptance"][holder] / omega * 1e15,
+        f"c_{group(holder)}_large_ff": driven[holder].imag / omega * 1e15,
         "v_driven_v": v_driven,
         "df_di_tail_mhz_per_ma": k_tail * 1e-9,
         "df_dv_vvar_mhz_per_v": k_vvar * 1e-6,

@@ -47,7 +47,7 @@ def device_voltages(waves):
                                         "v(xdut.xdetector.holdp)")
     bank_gate, bank_low = [], []
     for bit in range(4):
-        drain_p, drain_n, band = need(waves, f"v(xdut.xbank.dp{bit})", f"v(xdut.xbank.dn{bit})", f"v(band{bit})")
+        drain_p, drain_n, band = need(waves, f"v(xdut.dp{bit})", f"v(xdut.dn{bit})", f"v(band{bit})")
         bank_gate.append(np.maximum(np.abs(drain_p - band), np.abs(drain_n - band)))
         bank_low.append(np.minimum(drain_p, drain_n))
     across = {
@@ -137,6 +137,18 @@ def trip_bracket(records, vdd):
     return 100 * ((low + high) / 2 / trip - 1), 100 * abs(high - low) / 2 / trip
 
 
+def trip_crossing(records, margins, supplies):
+    """Amplitude over the supply where peak - ref crosses zero, between the closest trials on either side of it."""
+    below = [(amp / vdd, margin) for (_, amp, _, _), margin, vdd in zip(records, margins, supplies) if margin < 0]
+    above = [(amp / vdd, margin) for (_, amp, _, _), margin, vdd in zip(records, margins, supplies) if margin >= 0]
+    if not below or not above:
+        raise MeasureError("peak - ref keeps one sign over every trial")
+    (low, low_margin), (high, high_margin) = max(below), min(above)
+    if high <= low:
+        raise MeasureError("peak - ref is not monotonic in the trial amplitude")
+    return low - low_margin * (high - low) / (high_margin - low_margin)
+
+
 def step_time(time, source):
     """When the supply source leaves its first level by more than 25 mV."""
     moved = np.nonzero(np.abs(source - source[0]) > 0.025)[0]
@@ -173,13 +185,22 @@ def calibration(waves, vdd):
         "out_common_v": mean(time, (outp + outn) / 2, *before),
         "pushing_mhz_per_v": abs(f_after - f_before) / abs(pin_after - pin_before) * 1e-6,
     }
+    peak, ref = need(waves, "v(xdut.peak)", "v(xdut.ref)")
+    margins = [level_at(time, peak - ref, when) for when, *_ in records]
     try:
         figures["trip_err_pct"], figures["trip_resolution_pct"] = trip_bracket(records, pin_before)
     except MeasureError as error:
         print(f"trip error not measured: {error}")
-    peak, ref = need(waves, "v(xdut.peak)", "v(xdut.ref)")
-    for index, (when, amp_trial, passed, supply_current) in enumerate(records):
-        margin = level_at(time, peak - ref, when)
+    # The trip beside the detector bench's, read between trials from peak - ref, not from the decisions
+    supplies = [mean(time, pin, when - 15e-9, when) for when, *_ in records]
+    try:
+        figures["trip_vdd"] = trip_crossing(records, margins, supplies)
+    except MeasureError as error:
+        print(f"trip not measured: {error}")
+    buffer_tail = need(waves, "v(xdut.xbuffer.common)")[0]
+    figures["buffer_tail_v"] = mean(time, buffer_tail, *before)
+    figures["buffer_tail_min_v"] = float(buffer_tail[window(time, *before)].min())
+    for index, ((when, amp_trial, passed, supply_current), margin) in enumerate(zip(records, margins)):
         print(f"trial {index}: strobe {when * 1e9:.1f} ns, amplitude {amp_trial:.4f} V, peak - ref {margin * 1e3:+.2f} mV, "
               f"{'pass' if passed else 'fail'}, supply {supply_current * 1e3:.3f} mA")
     t_run = first_crossing(time, need(waves, "v(en)")[0], vdd / 2, after=t_enable)

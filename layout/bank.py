@@ -2,7 +2,8 @@ import math
 
 import gdstk
 
-from parts import CUT, LAYER, LICON, TAP, cuts, label, mim, nfet, ptap, ptap_ring, rect, res_high_po, snap, via_stack
+from parts import (CUT, LICON, TAP, cuts, label, mim, nfet, ntap, nwell, pfet, ptap_ring, rect, res_high_po, snap,
+                   via_stack)
 
 # MIM ARRAY
 UNIT = 7.75  # 0.125 pF unit
@@ -27,12 +28,13 @@ LANE = (-3.4, -1.4)  # bit 1, 1.4 below the bottom capm
 FINGER = 3.75
 LENGTH = 0.15
 FINGERS = {0: 4, 1: 8, 2: 16, 3: 32}
+HALF_GAP = 0.3  # diffusion of the two halves apart, nsdm joined over the gap
 BUS = 1.5  # drain and source buses, met2 and met3
 BUS_GAP = 0.55  # diffusion to bus
 JOIN_GAP = 0.3  # last strip to the gate join
 JOIN = 0.5
 RING_GAP = 0.6
-SWITCH_CENTRE = {0: 3.875, 1: sum(LANE) / 2, 2: 13.225, 3: 31.925}  # y of each switch's middle
+SWITCH_CENTRE = {0: 4.3, 1: sum(LANE) / 2, 2: 13.225, 3: 31.925}  # y of each switch's middle, bit 0 clear of bit 1
 
 # Band lines on met4 run down the centre column from each switch's gate to its inverter and the port.
 BAND_X = {3: -1.2, 2: -0.4, 0: 0.4, 1: 1.2}
@@ -58,12 +60,7 @@ NMOS_Y = -44.3
 V04_Y = NMOS_Y - 0.5  # met1 line of the inverters' NMOS sources, 0.35 um from the ring and the drains
 V04_WIDTH = 0.3
 GATE_STACK = 0.6  # band stack left of the inverter's gate
-PMOS_BAR_GAP = 0.25
-
-# LAYERS THAT PARTS DOES NOT DRAW
-NWELL = (64, 20)
-NTAP_IMPLANT = (93, 44)
-PMOS_IMPLANT = (94, 20)
+PMOS_BAR_GAP = 0.25  # the inverter's poly contact from its p+ diffusion, as Magic asks (licon.9 with psdm.5a)
 
 
 def _copy(cell, source, rotation=0, offset=(0, 0), mirror=False):
@@ -77,51 +74,6 @@ def _copy(cell, source, rotation=0, offset=(0, 0), mirror=False):
         cell.add(shape)
 
 
-def _nwell(cell, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=NWELL[0], datatype=NWELL[1]))
-
-
-def _ntap(cell, x0, y0, x1, y1):
-    """A contacted n+ tap strip with li and met1, like parts.ptap."""
-    scratch = gdstk.Cell("ntap")
-    ptap(scratch, x0, y0, x1, y1)
-    for polygon in scratch.polygons:
-        if (polygon.layer, polygon.datatype) == LAYER["psdm"]:
-            polygon.layer, polygon.datatype = NTAP_IMPLANT
-    _copy(cell, scratch)
-
-
-def _pfet(cell, x, y, w, l, strips, gates):
-    """parts.nfet with the p+ implant and one contacted gate bar below; the caller draws the n-well.
-
-    The bar keeps its poly contact 0.25 from the p+ diffusion, which Magic asks for (licon.9 with psdm.5a) and
-    parts.nfet does not give. Returns the device and the bar's met1 pad.
-    """
-    scratch = gdstk.Cell("pfet")
-    device = nfet(scratch, x, y, w, l, strips, gates)
-    for polygon in scratch.polygons:
-        if (polygon.layer, polygon.datatype) == LAYER["nsdm"]:
-            polygon.layer, polygon.datatype = PMOS_IMPLANT
-    _copy(cell, scratch)
-
-    _, left, _ = device["gates"][0]
-    _, _, last = device["gates"][-1]
-    middle = (left + last) / 2
-    half = max((last - left) / 2, LICON / 2 + 0.05)
-    pad_half = max(half + 0.03, LICON / 2 + 0.08)
-    low = y - PMOS_BAR_GAP - LICON
-    rect(cell, "poly", middle - half, low - 0.08, middle + half, low + LICON + 0.08)
-    for _, gate_left, gate_right in device["gates"]:
-        rect(cell, "poly", gate_left, low + LICON, gate_right, y - 0.1)
-    rect(cell, "npc", middle - pad_half - 0.02, low - 0.1, middle + pad_half + 0.02, low + LICON + 0.1)
-    cuts(cell, "licon", middle - half, low, middle + half, low + LICON, LICON, 0.17, 0.05, 0)
-    rect(cell, "li", middle - pad_half, low, middle + pad_half, low + LICON)
-    cuts(cell, "mcon", middle - pad_half, low, middle + pad_half, low + LICON, 0.17, 0.19, 0.06, 0)
-    pad = (snap(middle - pad_half), snap(low - 0.05), snap(middle + pad_half), snap(low + LICON + 0.05))
-    rect(cell, "met1", *pad)
-    return device, pad
-
-
 def _switch(bit):
     """Switch of one bit, drawn upright: drains (dp) to the top bus, sources (dn) to the bottom bus.
 
@@ -129,10 +81,19 @@ def _switch(bit):
     left half and the sources the right half.
     """
     cell = gdstk.Cell(f"switch{bit}")
-    count = FINGERS[bit]
-    strips = ["dn" if index % 2 == 0 else "dp" for index in range(count + 1)]
-    device = nfet(cell, 0, 0, FINGER, LENGTH, strips, ["band"] * count, top={"band"}, bottom={"band"})
-    _, _, width, _ = device["box"]
+
+    # HALVES
+    # The second half mirrors the first, so dp and dn get equal strips and equal junctions
+    half = FINGERS[bit] // 2
+    nets = [["dn", "dp"][index % 2] for index in range(half + 1)]
+    gates = ["band"] * half
+    first = nfet(cell, 0, 0, FINGER, LENGTH, nets, gates, top={"band"}, bottom={"band"})
+    start = first["box"][2] + HALF_GAP
+    mirrored = [{"dn": "dp", "dp": "dn"}[net] for net in nets]
+    second = nfet(cell, start, 0, FINGER, LENGTH, mirrored, gates, top={"band"}, bottom={"band"})
+    rect(cell, "nsdm", first["box"][2], -0.125, start, FINGER + 0.125)
+    device = {"strips": first["strips"] + second["strips"], "bars": first["bars"] + second["bars"]}
+    width = second["box"][2]
 
     # BUSES
     top = (FINGER + BUS_GAP, FINGER + BUS_GAP + BUS)
@@ -271,7 +232,8 @@ def _inverter(cell, bit):
     """bias = not band, from v60 to v04; the PMOS sits in the shared n-well over the NMOS."""
     centre = INVERTER_X[bit]
     x = _inverter_left(bit)
-    pmos, (px0, py0, px1, _) = _pfet(cell, x, PMOS_Y, 1.0, LENGTH, ["v60", "bias"], ["band"])
+    pmos = pfet(cell, x, PMOS_Y, 1.0, LENGTH, ["v60", "bias"], ["band"], bottom={"band"}, bar_gap=PMOS_BAR_GAP)
+    _, _, px0, py0, px1, _ = pmos["bars"][0]
     nmos = nfet(cell, x, NMOS_Y, 1.0, LENGTH, ["v04", "bias"], ["band"], top={"band"})
     (_, source), (_, drain) = pmos["strips"]
 
@@ -322,8 +284,8 @@ def draw(library):
 
     # INVERTERS AND BAND LINES
     well = (INVERTER_X[3] - 1.4, PMOS_Y - 0.9, INVERTER_X[1] + 1.4, V60_Y + 0.5)
-    _nwell(cell, *well)
-    _ntap(cell, well[0] + 0.3, V60_Y - 0.15, well[2] - 0.3, V60_Y + 0.15 + 0.05)
+    nwell(cell, *well)
+    ntap(cell, well[0] + 0.3, V60_Y - 0.15, well[2] - 0.3, V60_Y + 0.15 + 0.05)
     ring_bottom = NMOS_Y - 1.0 - TAP
     for bit in FINGERS:
         stack_x, source = _inverter(cell, bit)
@@ -352,5 +314,9 @@ def draw(library):
     label(cell, "met1", "v60", 0, V60_Y)
     label(cell, "met1", "v04", 0, V04_Y)
     label(cell, "met1", "vss", 0, ring_bottom + TAP / 2)
+    for index, bit in enumerate(ORDER):
+        lane, jog = LANE_X[index], JOG_Y[index] + 0.5
+        label(cell, "met2", f"dp{bit}", lane, jog)
+        label(cell, "met2", f"dn{bit}", -lane, jog)
     return cell
 

@@ -1,32 +1,12 @@
 import gdstk
 
-import parts
-from parts import LICON, cuts, nfet, ptap, rect, snap
+from parts import cuts, nfet, ntap, nwell, pfet, ptap, rect, snap
 
 
 def mos(cell, kind, x, y, w, l, strips, gates, top=(), bottom=()):
-    """nfet when kind is "n"; for "p" the same fingers with psdm in an nwell that the caller draws."""
-    if kind == "n":
-        return nfet(cell, x, y, w, l, strips, gates, top, bottom)
-
-    # A poly contact keeps 0.235 um from p+ diffusion (licon.9), more than the n side's bar gap
-    saved = parts.BAR_GAP
-    parts.BAR_GAP = 0.24
-    try:
-        device = nfet(cell, x, y, w, l, strips, gates, top, bottom)
-    finally:
-        parts.BAR_GAP = saved
-
-    # parts.nfet marks the diffusion nsdm; the pfet's goes to psdm in its place
-    x0, y0, x1, y1 = device["box"]
-    box = [snap(value) for value in (x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)]
-    for polygon in list(cell.polygons):
-        if (polygon.layer, polygon.datatype) == parts.LAYER["nsdm"]:
-            (a, b), (c, d) = polygon.bounding_box()
-            if max(abs(a - box[0]), abs(b - box[1]), abs(c - box[2]), abs(d - box[3])) < 1e-6:
-                cell.remove(polygon)
-    rect(cell, "psdm", *box)
-    return device
+    """nfet when kind is "n", pfet when it is "p"."""
+    device = nfet if kind == "n" else pfet
+    return device(cell, x, y, w, l, strips, gates, top, bottom)
 
 
 def strip_via(cell, centre, y0, y1):
@@ -63,20 +43,6 @@ def draw_islands(cell, kind, x, y, islands, align):
             rect(cell, "npc", box[0] - 0.02, bar_low - 0.05, box[2] + 0.02, bar_high + 0.05)
         cursor = box[2] + ISLAND_GAP
     return {"strips": strips, "pads": pads, "right": snap(cursor - ISLAND_GAP), "height": tallest}
-
-
-def nwell(cell, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=64, datatype=20))
-
-
-def ntap(cell, x0, y0, x1, y1):
-    """A contacted n+ tap strip with li and met1, inside an nwell that the caller draws."""
-    rect(cell, "tap", x0, y0, x1, y1)
-    rect(cell, "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    rect(cell, "li", x0, y0, x1, y1)
-    cuts(cell, "licon", x0, y0, x1, y1, LICON, 0.17, 0.12, (y1 - y0 - LICON) / 2)
-    cuts(cell, "mcon", x0, y0, x1, y1, 0.17, 0.19, 0.06)
-    rect(cell, "met1", x0, y0, x1, y1)
 
 
 # Logic block geometry, from the bottom of the n row

@@ -1,3 +1,5 @@
+import math
+
 import gdstk
 
 # LAYERS
@@ -5,9 +7,48 @@ LAYER = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "rpm": (86, 20), "boundary": (235, 4),
+    "npc": (95, 20), "rpm": (86, 20), "nwell": (64, 20), "boundary": (235, 4),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# CURRENT LIMITS
+# The kit's average and RMS limits hold at Tj = 90 C, in mA per um of width for metal and mA per cut for vias. The IP
+# runs to 100 C, so every limit is derated for equal life by Black's equation, MTTF ~ J^-2 exp(Ea / kT), with
+# Ea = 0.9 eV for the aluminium wiring: J(100 C) = 0.68 J(90 C). The kit gives no figure for li1 and licon.
+KIT_LIMIT = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8, "mcon": 0.36, "via1": 0.29, "via2": 0.48,
+             "via3": 0.48}
+RMS_LIMIT = {"met1": 6.1, "met2": 6.1, "met3": 14.9, "met4": 14.9}  # mA/um, derated alike
+ACTIVATION = 0.9  # eV
+BOLTZMANN = 8.617e-5  # eV/K
+DERATE = math.exp(-ACTIVATION / (2 * BOLTZMANN) * (1 / 363.15 - 1 / 373.15))
+
+
+class Ratings(dict):
+    """Worst (ratio, layer, size, current) of each named wire or group of cuts, against its derated limit."""
+
+    def rate(self, name, layer, size, current, rms=False):
+        """Records the average (or with rms, the RMS) current that a wire of width size (um) or a group of size
+        cuts carries."""
+        if size <= 0:
+            raise ValueError(f"{name}: nothing drawn to carry {current:.3f} mA")
+        limits = RMS_LIMIT if rms else KIT_LIMIT
+        if layer not in limits:
+            raise ValueError(f"{name}: the kit gives no {'RMS' if rms else 'average'} limit for {layer}")
+        ratio = current / (limits[layer] * DERATE * size)
+        if ratio > self.get(name, (0,))[0]:
+            self[name] = (ratio, layer, size, current)
+
+    def report(self, block):
+        """Prints the worst ratio and fails above one."""
+        if not self:
+            raise ValueError(f"{block}: no current was rated")
+        name, (ratio, layer, size, current) = max(self.items(), key=lambda item: item[1][0])
+        unit = "cuts" if layer.startswith("via") or layer == "mcon" else "um"
+        print(f"{block}: worst current ratio {ratio:.2f} at 100 C, {name} ({size:g} {unit}, {current:.2f} mA)")
+        if ratio > 1:
+            raise ValueError(f"{name} carries {ratio:.2f} times its derated limit")
+        return ratio
+
 
 # CUT RULES
 # size, space, and the margin that keeps the enclosure of both metals on every side
@@ -75,20 +116,20 @@ STRIP_METAL = 0.26  # wide enough for via1 with its 0.055 side enclosure
 BAR_GAP = 0.19  # poly licon to diffusion
 
 
-def nfet(cell, x, y, w, l, strips, gates, top=(), bottom=()):
+def nfet(cell, x, y, w, l, strips, gates, top=(), bottom=(), bar_gap=BAR_GAP, implant="nsdm"):
     """Fingers of nfet_01v8 of width w and length l, lower left of the diffusion at (x, y).
 
     strips names the net of each source or drain strip from left to right and gates the net of each finger, so
     devices can be interdigitated. Consecutive fingers whose gate net is in top (or bottom) share one contacted
-    poly bar at that end. Returns the strip centres, the gate edges and each bar's met1 pad as
-    (net, side, x0, y0, x1, y1).
+    poly bar at that end, bar_gap from the diffusion. Returns the strip centres, the gate edges and each bar's
+    met1 pad as (net, side, x0, y0, x1, y1).
     """
     if len(strips) != len(gates) + 1:
         raise ValueError("a device has one strip more than fingers")
     pitch = l + STRIP
     width = 2 * (END + LICON + GATE_TO_LICON) + len(gates) * l + (len(gates) - 1) * STRIP
     rect(cell, "diff", x, y, x + width, y + w)
-    rect(cell, "nsdm", x - 0.125, y - 0.125, x + width + 0.125, y + w + 0.125)
+    rect(cell, implant, x - 0.125, y - 0.125, x + width + 0.125, y + w + 0.125)
 
     # Source and drain strips
     centres = []
@@ -114,7 +155,7 @@ def nfet(cell, x, y, w, l, strips, gates, top=(), bottom=()):
             while last + 1 < len(gates) and gates[last + 1] == net:
                 last += 1
             if net in nets:
-                bars.append(_gate_bar(cell, side, net, edges[index][1], edges[last][2], y, w))
+                bars.append(_gate_bar(cell, side, net, edges[index][1], edges[last][2], y, w, bar_gap))
             index = last + 1
     for net, left, right in edges:
         low = y - 0.13
@@ -122,21 +163,21 @@ def nfet(cell, x, y, w, l, strips, gates, top=(), bottom=()):
         for _, side, x0, _, x1, _ in [bar for bar in bars if bar[0] == net]:
             if x0 <= left and right <= x1:
                 if side == "top":
-                    high = y + w + BAR_GAP
+                    high = y + w + bar_gap
                 else:
-                    low = y - BAR_GAP
+                    low = y - bar_gap
         rect(cell, "poly", left, low, right, high)
     return {"strips": centres, "gates": edges, "bars": bars, "box": (x, y, snap(x + width), y + w)}
 
 
-def _gate_bar(cell, side, net, left, right, y, w):
+def _gate_bar(cell, side, net, left, right, y, w, bar_gap):
     # The poly bar reaches 0.06 past a lone finger and its li 0.08 past the licons, so a lone gate keeps its
     # poly spacing to the next finger and the li its enclosure
     middle = (left + right) / 2
     half = max((right - left) / 2, LICON / 2 + 0.05)
     x0, x1 = middle - half, middle + half
     pad_half = max(half + 0.03, LICON / 2 + 0.08)
-    low = y + w + BAR_GAP if side == "top" else y - BAR_GAP - LICON
+    low = y + w + bar_gap if side == "top" else y - bar_gap - LICON
     rect(cell, "poly", x0, low - 0.08, x1, low + LICON + 0.08)
     rect(cell, "npc", middle - pad_half - 0.02, low - 0.1, middle + pad_half + 0.02, low + LICON + 0.1)
     cuts(cell, "licon", x0, low, x1, low + LICON, LICON, 0.17, 0.05, 0)
@@ -145,6 +186,30 @@ def _gate_bar(cell, side, net, left, right, y, w):
     pad = (snap(middle - pad_half), snap(low - 0.05), snap(middle + pad_half), snap(low + LICON + 0.05))
     rect(cell, "met1", *pad)
     return (net, side, *pad)
+
+
+# PMOS
+# A poly contact keeps 0.235 from p+ diffusion (licon.9), more than the n side's bar gap
+P_BAR_GAP = 0.24
+
+
+def pfet(cell, x, y, w, l, strips, gates, top=(), bottom=(), bar_gap=P_BAR_GAP):
+    """Fingers of pfet_01v8 as nfet draws them, with p+ implant, in an nwell that the caller draws."""
+    return nfet(cell, x, y, w, l, strips, gates, top, bottom, bar_gap, "psdm")
+
+
+def nwell(cell, x0, y0, x1, y1):
+    rect(cell, "nwell", x0, y0, x1, y1)
+
+
+def ntap(cell, x0, y0, x1, y1):
+    """A contacted n+ tap strip with li and met1, inside an nwell that the caller draws."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, "li", x0, y0, x1, y1)
+    cuts(cell, "licon", x0, y0, x1, y1, LICON, 0.17, 0.12, (y1 - y0 - LICON) / 2)
+    cuts(cell, "mcon", x0, y0, x1, y1, 0.17, 0.19, 0.06)
+    rect(cell, "met1", x0, y0, x1, y1)
 
 
 # SUBSTRATE TAP

@@ -1,17 +1,6 @@
-import math
-
 from logic_rows import ISLAND_GAP, JUMPER, draw_bypass, draw_driver, draw_enable, jumper, via_on_line
-from parts import CUT, LICON, SLOT, cuts, label, mim, nfet, ptap, ptap_ring, rect, snap, via_stack
-
-# CURRENT LIMITS
-# The kit's average limits hold at Tj = 90 C, in mA per um of width for metal and mA per cut for vias. The IP
-# runs to 100 C, so every limit is derated for equal life by Black's equation, MTTF ~ J^-2 exp(Ea / kT), with
-# Ea = 0.9 eV for the aluminium wiring: J(100 C) = 0.68 J(90 C). The kit gives no figure for li1 and licon.
-KIT_LIMIT = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8, "mcon": 0.36, "via1": 0.29, "via2": 0.48,
-             "via3": 0.48}
-ACTIVATION = 0.9  # eV
-BOLTZMANN = 8.617e-5  # eV/K
-DERATE = math.exp(-ACTIVATION / (2 * BOLTZMANN) * (1 / 363.15 - 1 / 373.15))
+from parts import (CUT, DERATE, LICON, SLOT, Ratings, cuts, label, mim, nfet, ptap, ptap_ring, rect, snap,  # noqa: F401
+                   via_stack)
 
 # A met2 track under met3 of its own width, joined by via2 all along, shares its current by sheet conductance
 SHEET = {"met2": 0.125, "met3": 0.047}  # ohm/sq
@@ -22,16 +11,8 @@ UNIT_MA = FULL_SCALE_MA / 31
 REF_MA = 0.1
 STRIP_METAL = 0.26
 
-RATINGS = {}
-
-
-def rate(name, layer, size, current):
-    """Records the current that a wire of width size (um) or a group of size cuts carries; keeps the worst."""
-    if size <= 0:
-        raise ValueError(f"{name}: nothing drawn to carry {current:.3f} mA")
-    ratio = current / (KIT_LIMIT[layer] * DERATE * size)
-    if ratio > RATINGS.get(name, (0,))[0]:
-        RATINGS[name] = (ratio, layer, size, current)
+RATINGS = Ratings()
+rate = RATINGS.rate
 
 
 def fit(length, size, space, margin):
@@ -722,11 +703,7 @@ def draw(library):
     label(cell, "met1", "gate", (gate_bus[0] + gate_bus[1]) / 2, gate_y)
 
     # CURRENT CHECK
-    name, (ratio, layer, size, current) = max(RATINGS.items(), key=lambda item: item[1][0])
-    unit = "cuts" if layer.startswith("via") or layer == "mcon" else "um"
-    print(f"krivco_tail_dac: worst current ratio {ratio:.2f} at 100 C, {name} ({size:g} {unit}, {current:.2f} mA)")
+    RATINGS.report("krivco_tail_dac")
     print(f"krivco_tail_dac: source rise {min(rise['unit']):.2f} to {max(rise['unit']):.2f} mV over the units, "
           f"{rise['reference'][0]:.2f} mV at the reference")
-    if ratio > 1:
-        raise ValueError(f"{name} carries {ratio:.2f} times its derated limit")
     return cell

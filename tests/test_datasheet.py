@@ -1,8 +1,8 @@
 import pytest
 
-from krivco.datasheet import (common_mode_range, input_noise_table, kvco_mhz_per_v, model_table, read_bands,
-                              read_code_sweep, read_figures, read_trials, read_values, replace_block, row_table,
-                              stress_table)
+from krivco.datasheet import (common_mode_range, input_noise_table, kvco_mhz_per_v, main, model_table, read_bands,
+                              read_code_sweep, read_figures, read_trials, read_values, replace_all, replace_block,
+                              row_table, stress_table)
 from krivco.measure import MeasureError
 
 
@@ -140,3 +140,74 @@ def test_inline_block():
         "| common | <!-- common begin --> 1.31 to 1.66 V <!-- common end --> |"
     with pytest.raises(MeasureError):
         replace_block("no markers", "common", "x", inline=True)
+
+
+# ALL OR NOTHING
+NAMES = ("datasheet.md", "datasheet_tuning.png", "datasheet_pn_code.png")
+
+
+def committed(tmp_path):
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    for name in NAMES:
+        (doc / name).write_text(f"good {name}")
+    return doc
+
+
+def contents(doc):
+    return {path.name: path.read_text() for path in doc.iterdir()}
+
+
+def test_every_output_replaced_together(tmp_path):
+    doc = committed(tmp_path)
+
+    def build(folder):
+        for name in NAMES:
+            (folder / name).write_text(f"new {name}")
+
+    replace_all(doc, NAMES, build)
+    assert contents(doc) == {name: f"new {name}" for name in NAMES}
+    assert list((tmp_path / "build").iterdir()) == []
+
+
+def test_failed_build_leaves_the_committed_files(tmp_path):
+    doc = committed(tmp_path)
+    before = contents(doc)
+
+    def build(folder):
+        (folder / "datasheet.md").write_text("half of a new sheet")
+        raise MeasureError("the phase-noise curve failed")
+
+    with pytest.raises(MeasureError, match="phase-noise"):
+        replace_all(doc, NAMES, build)
+    assert contents(doc) == before
+    assert list((tmp_path / "build").iterdir()) == []
+
+
+def test_build_that_skips_an_output_changes_nothing(tmp_path):
+    doc = committed(tmp_path)
+    before = contents(doc)
+
+    def build(folder):
+        for name in NAMES[:-1]:
+            (folder / name).write_text(f"new {name}")
+
+    with pytest.raises(MeasureError, match="datasheet_pn_code.png"):
+        replace_all(doc, NAMES, build)
+    assert contents(doc) == before
+
+
+def test_missing_inputs_name_their_make_target(tmp_path):
+    doc = committed(tmp_path)
+    before = contents(doc)
+    run, sweep = tmp_path / "signoff" / "krivco", tmp_path / "model_sweep"
+    with pytest.raises(MeasureError, match=f"^{run} missing: run make check$"):
+        main([str(run), "run", str(sweep), "sweep"], doc=doc)
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit\namplitude,typical,2.8,%\n")
+    with pytest.raises(MeasureError, match=f"^{sweep} missing: run make model-sweep$"):
+        main([str(run), "run", str(sweep), "sweep"], doc=doc)
+    sweep.mkdir()
+    with pytest.raises(MeasureError, match="code_sweep.json missing: run make model-sweep"):
+        main([str(run), "run", str(sweep), "sweep"], doc=doc)
+    assert contents(doc) == before

@@ -18,7 +18,7 @@ def devices(text):
 
 def test_fingers_of_one_device_add_up():
     folded = devices(fold(CASE.read_text()))
-    assert len(folded) == 3
+    assert len(folded) == 2
     a_side = folded[("a", "b", "tail")]
     assert a_side["w"] == pytest.approx(10)
     assert a_side["nf"] == 2
@@ -39,7 +39,17 @@ def test_other_elements_pass_unchanged():
     assert "X5 a b sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75" in text
     assert "Cw0 a b 3.6e-15" in text
     assert text.splitlines()[0] == ".subckt pair_case a b tail vss"
-    assert devices(text)[("tail", "tail", "tail")]["ps"] == pytest.approx(200660)
+
+
+def test_a_shorted_dummy_is_dropped_with_its_copy_of_the_junctions():
+    line = next(line for line in CASE.read_text().splitlines() if line.startswith("X4 "))
+    assert parse_device(line)[6]["ps"] == pytest.approx(200.66)
+    assert ("tail", "tail", "tail") not in devices(fold(CASE.read_text()))
+
+
+def test_sizes_keep_nine_figures():
+    text = fold(CASE.read_text().replace("w=5 l=0.15\nX1", "w=5.000001 l=0.15\nX1"))
+    assert devices(text)[("a", "b", "tail")]["w"] == pytest.approx(10.000001, abs=1e-9)
 
 
 def test_a_garbled_width_fails():

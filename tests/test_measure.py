@@ -135,8 +135,8 @@ def quiet_devices(waves, vdd):
     quiet["v(en)"] = waves.get("v(en)", waves.get("v(en_source)"))
     for bit in range(4):
         quiet[f"v(band{bit})"] = np.zeros_like(waves["time"])
-        quiet[f"v(xdut.xbank.dp{bit})"] = flat
-        quiet[f"v(xdut.xbank.dn{bit})"] = flat
+        quiet[f"v(xdut.dp{bit})"] = flat
+        quiet[f"v(xdut.dn{bit})"] = flat
     return {**quiet, **waves}
 
 
@@ -145,7 +145,7 @@ def stress_record():
     waves = {"time": time, "v(tankp)": np.array([1.8, 3.0, 1.8, 0.6]), "v(tankn)": np.array([1.8, 0.6, 1.8, 3.0]),
              "v(xdut.tail)": np.array([0.9, 0.7, 0.9, 0.7])}
     waves = quiet_devices(waves, 1.8)
-    waves["v(xdut.xbank.dn2)"] = np.array([1.0, 0.5, 1.0, -0.8])
+    waves["v(xdut.dn2)"] = np.array([1.0, 0.5, 1.0, -0.8])
     waves["v(xdut.xvaractor.gn)"] = np.array([1.4, 1.4, 1.4, 2.6])
     return waves
 
@@ -221,8 +221,8 @@ def synthetic_calibration(step_time, vdd=1.8, push_hz_per_v=40e6):
     for bit in range(5):
         waves[f"v(code{bit})"] = np.full_like(time, vdd * ((code >> bit) & 1))
     for bit in range(4):
-        waves[f"v(xdut.xbank.dp{bit})"] = np.full_like(time, 1.0)
-        waves[f"v(xdut.xbank.dn{bit})"] = np.full_like(time, 1.0)
+        waves[f"v(xdut.dp{bit})"] = np.full_like(time, 1.0)
+        waves[f"v(xdut.dn{bit})"] = np.full_like(time, 1.0)
     return quiet_devices(waves, vdd)
 
 
@@ -239,6 +239,39 @@ def test_calibration_figures_of_a_known_record():
     assert figures["pushing_mhz_per_v"] == pytest.approx(40, rel=0.05)
     trip = post.TRIP_SHARE * 1.8
     assert figures["trip_err_pct"] == pytest.approx(100 * ((1.10 + 1.14) / 2 / trip - 1), abs=0.3)
+
+
+def test_trip_and_buffer_tail_of_a_known_record():
+    waves = synthetic_calibration(1.0e-6)
+    time = waves["time"]
+    # peak - ref of 50 mV a volt of amplitude about a 1.13 V trip, off the 1.12 V mid point of the bracket
+    envelope = np.full_like(time, 1.30)
+    for when, amp in zip([250e-9, 350e-9, 450e-9, 550e-9, 650e-9, 750e-9], [1.30, 0.95, 1.10, 1.18, 1.14, 1.16]):
+        envelope[time >= when - 70e-9] = amp
+    waves["v(xdut.ref)"] = np.full_like(time, 0.9)
+    waves["v(xdut.peak)"] = 0.9 + 0.05 * (envelope - 1.13)
+    waves["v(xdut.xbuffer.common)"] = np.where(time < 700e-9, 0.05, 0.32 + 0.04 * np.sin(2 * math.pi * 5e9 * time))
+    figures = post.calibration(waves, 1.8)
+    assert figures["trip_vdd"] == pytest.approx(1.13 / 1.8, abs=1e-3)
+    assert figures["buffer_tail_v"] == pytest.approx(0.32, abs=2e-3)
+    assert figures["buffer_tail_min_v"] == pytest.approx(0.28, abs=2e-3)
+
+
+def test_trip_crossing_reads_the_margins():
+    records = [(0, 1.30, True, 0), (0, 0.95, False, 0), (0, 1.10, False, 0), (0, 1.18, True, 0), (0, 1.14, True, 0)]
+    margins = [0.0085, -0.009, -0.0015, 0.0025, 0.0005]
+    assert post.trip_crossing(records, margins, [2.0] * 5) == pytest.approx(0.565, abs=1e-4)
+    with pytest.raises(MeasureError):
+        post.trip_crossing(records, [abs(margin) for margin in margins], [2.0] * 5)
+    with pytest.raises(MeasureError):
+        post.trip_crossing(records, [-margin for margin in margins], [2.0] * 5)
+
+
+def test_calibration_without_the_buffer_tail_fails():
+    waves = synthetic_calibration(1.0e-6)
+    del waves["v(xdut.xbuffer.common)"]
+    with pytest.raises(MeasureError):
+        post.calibration(waves, 1.8)
 
 
 def test_pushing_is_a_magnitude():
@@ -264,8 +297,8 @@ def start_up_record(growth_start, tau, final_v, vdd=1.62):
     waves = {"time": time, "v(en)": np.where(time >= 10e-9, vdd, 0.0), "v(tankp)": vdd + tank / 2,
              "v(tankn)": vdd - tank / 2, "v(xdut.tail)": np.full_like(time, 0.5)}
     for bit in range(4):
-        waves[f"v(xdut.xbank.dp{bit})"] = np.full_like(time, 1.0)
-        waves[f"v(xdut.xbank.dn{bit})"] = np.full_like(time, 1.0)
+        waves[f"v(xdut.dp{bit})"] = np.full_like(time, 1.0)
+        waves[f"v(xdut.dn{bit})"] = np.full_like(time, 1.0)
     return quiet_devices(waves, vdd)
 
 

@@ -347,6 +347,34 @@ def test_largest_loss_is_named_in_either_order():
     assert "pair" not in first
 
 
+def core_case(quiet_g, scale_shift=1.0):
+    on = {"coil": (3.3e-3, 0.0, 2e-9), "xcore": (-4.5e-3, 2.0e-12, None)}
+    off = {"coil": (3.3e-3, 0.0, 2e-9), "xcore": (quiet_g, 1.9e-12, None)}
+    fundamental, harmonics = np.linspace(1.5e9, 3.5e9, 401), np.linspace(3.5e9, 21.5e9, 181)
+    quiet = (tank_waves(fundamental * scale_shift, off), tank_waves(harmonics, off))
+    return model_bench.tank(tank_waves(fundamental, on), tank_waves(harmonics, on), list(on), "xcore", quiet)
+
+
+def test_core_loss_comes_from_the_quiet_run():
+    # susceptance of the core as it runs, 2 pF with the coil at 2.5165 GHz; loss of the bank alone, 0.5 mS
+    result = core_case(0.5e-3)
+    assert result["f0"] == pytest.approx(2.5165e9, rel=1e-3)
+    assert result["g_diff"] == pytest.approx(3.8e-3, rel=1e-3)
+    assert result["conductance"]["core"] == pytest.approx(0.5e-3, rel=1e-3)
+    assert core_case(1.0e-3)["g_diff"] == pytest.approx(4.3e-3, rel=1e-3)
+    assert model_bench.admittance_at(result, 2 * 2.5165e9).real == pytest.approx(3.8e-3, rel=1e-3)
+
+
+def test_quiet_run_on_other_points_fails():
+    with pytest.raises(MeasureError, match="quiet tank run"):
+        core_case(0.5e-3, scale_shift=1.01)
+
+
+def test_pair_block_is_the_core_where_placed():
+    assert model_bench.pair_block(["coil", "xcore", "xvaractor"]) == "xcore"
+    assert model_bench.pair_block(["coil", "xpair", "xbank"]) == "xpair"
+
+
 def test_tank_without_resonance_fails():
     parts = {"coil": (1e-3, 0.0, 2e-9), "xbank": (1e-3, 0.1e-12, None)}
     waves = tank_waves(np.linspace(1.5e9, 3.5e9, 41), parts)
@@ -509,7 +537,10 @@ KNOWN = dict(f_osc=2.45e9, k_tail=-9e9, k_vvar=-110e6, k_vtune=115e6, k_vdd=20e6
              gamma=1.6, gm_pair=25e-3, tail_white=40e-12, tail_flicker=0.2e-9, iref_gain=0.5, pair_tail=5e-9,
              gate_p=18e-9, gate_n=17e-9, rvar=4e-9, gate_gain=0.97, vvar_gain=0.995, vtune=4e-9, vdd=0.13e-9,
              c_pair=0.5e-12, c_pair_driven=0.48e-12, temperature=300.0)
-BLOCKS = {"coil": (3.3e-3, 0.0, 2e-9), "xpair": (-5e-3, 0.5e-12, None), "xbank": (0.5e-3, 1.5e-12, None)}
+# The level above places the assembled core: the pair's -5 mS and 0.5 pF with the bank's 0.5 mS and 1.5 pF in
+# one block, whose loss the quiet run (no tail current) shows as the bank's alone
+BLOCKS = {"coil": (3.3e-3, 0.0, 2e-9), "xcore": (-4.5e-3, 2.0e-12, None)}
+QUIET_CORE = (0.5e-3, 1.9e-12, None)
 K_T = 1.380649e-23 * 300.0
 
 
@@ -572,19 +603,24 @@ def synthetic_poly(known, parameters, ratios=(1.0, 1.0)):
     return "v(gate) = 1.900000e-02\nv(strip) = 9.000000e-02\n", waves
 
 
-def block_parts(known, driven=False):
+def block_parts(known, driven=False, quiet=False):
     parts = {name: (0.0, 0.0, None) for name in ["xvaractor", "xfixedp", "xfixedn", "xdetector", "xbuffer",
                                                   "cwire_tankp", "cwire_tankn"]}
     parts.update(BLOCKS)
     if driven:
-        parts["xpair"] = (-5e-3, known["c_pair_driven"], None)
+        parts["xcore"] = (-4.5e-3, known["c_pair_driven"] + 1.5e-12, None)
+    if quiet:
+        parts["xcore"] = QUIET_CORE
     return parts
 
 
 def synthetic_tank(known, parameters):
-    parts = block_parts(known)
-    return "", {"tank_fundamental.raw": tank_waves(np.linspace(1.5e9, 3.5e9, 401), parts),
-                "tank_harmonics.raw": tank_waves(np.linspace(3.5e9, 21.5e9, 181), parts)}
+    parts, quiet = block_parts(known), block_parts(known, quiet=True)
+    fundamental, harmonics = np.linspace(1.5e9, 3.5e9, 401), np.linspace(3.5e9, 21.5e9, 181)
+    return "", {"tank_fundamental.raw": tank_waves(fundamental, parts),
+                "tank_harmonics.raw": tank_waves(harmonics, parts),
+                "tank_quiet_fundamental.raw": tank_waves(fundamental, quiet),
+                "tank_quiet_harmonics.raw": tank_waves(harmonics, quiet)}
 
 
 def synthetic_drive(known, parameters):
@@ -732,11 +768,10 @@ def test_measure_finds_the_reactive_term(measured):
     omega = 2 * math.pi * figures["f0_ghz"] * 1e9
     b_diff = omega * (0.48e-12 - 0.5e-12)
     assert osc.susceptance_s == pytest.approx(2 * b_diff, rel=1e-2)
-    assert figures["c_pair_small_ff"] == pytest.approx(500.0, rel=1e-3)
-    assert figures["c_pair_large_ff"] == pytest.approx(480.0, rel=1e-3)
-    assert figures["b_shift_pair_us"] == pytest.approx(b_diff * 1e6, rel=1e-3)
+    assert figures["c_core_small_ff"] == pytest.approx(2000.0, rel=1e-3)
+    assert figures["c_core_large_ff"] == pytest.approx(1980.0, rel=1e-3)
+    assert figures["b_shift_core_us"] == pytest.approx(b_diff * 1e6, rel=1e-3)
     assert abs(figures["b_shift_inductor_us"]) < 1e-3 * abs(b_diff * 1e6)
-    assert abs(figures["b_shift_bank_us"]) < 1e-3 * abs(b_diff * 1e6)
     # -B w0 L / 2 a side: 0.02 pF against the tank's 2 pF differential, +0.5%
     assert figures["reactive_ppm"] == pytest.approx(5000, rel=1e-2)
     f_model = model.f_0(osc) * (1 + model.groszkowski_shift(osc) + 5e-3)

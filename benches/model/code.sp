@@ -31,7 +31,7 @@ xstrobe strobe_source 0 0 vdd_logic vdd_logic cmp_clk sky130_fd_sc_hd__buf_2
 save v(tankp) v(tankn) v(xdut.tail)
 * Charge tolerance and step ceiling of the cal bench
 option chgtol=1e-14
-tran 10p 130n 0 7.13p
+tran 10p 130n 0 8.13p
 linearize
 write model_code.raw
 .endc

@@ -34,7 +34,7 @@ print fm_hz fm_peak fm_start fm_fit_start fm_stop
 save v(tankp) v(tankn) v(en_source) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4)
 * Charge tolerance and step ceiling of the cal bench
 option chgtol=1e-14
-tran 10p 1.81u 0 7.13p
+tran 10p 1.81u 0 8.13p
 write tail_fm.raw
 .endc
 .end

@@ -43,5 +43,17 @@ ac lin 401 1.5g 3.5g
 write tank_fundamental.raw
 ac lin 181 3.5g 21.5g
 write tank_harmonics.raw
+
+* NO TAIL CURRENT
+* Where the core holds the pair with the bank, its loss is read again at code 0, where the pair adds none
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vcode3 dc = 0
+alter vcode4 dc = 0
+ac lin 401 1.5g 3.5g
+write tank_quiet_fundamental.raw
+ac lin 181 3.5g 21.5g
+write tank_quiet_harmonics.raw
 .endc
 .end

@@ -19,7 +19,7 @@ set num_threads=1
 save v(tankp) v(tankn) v(xdut.tail) v(en_source) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4)
 * Charge tolerance and step ceiling of the cal bench
 option chgtol=1e-14
-tran 10p 1.48u 0 7.13p
+tran 10p 1.48u 0 8.13p
 linearize
 write model_tran.raw
 .endc

@@ -1,5 +1,9 @@
 # krivco
 
+Status: not signed off. The last recorded CI run, of commit ba0f100, ended SIGNOFF OPEN and its release run
+SIGNOFF FAIL. Still open in `signoff/pending` are the tail DAC's enable surge and gate step at fast_hot, the code-31
+stress of trial 0, the bench speed, the detector's mismatch estimate and the assembled core, which is not drawn yet.
+
 krivco is a 2.4 to 2.6 GHz differential LC VCO hard IP on SKY130 for the clock PLL of a SerDes chip. An NMOS
 cross-coupled pair drives a centre-tapped tank whose 2 nH inductor (Q of 10) lies outside the core. A 5-bit
 binary-weighted NMOS mirror DAC sets the tail current, a 4-bit switched MIM bank selects the coarse band and an
@@ -21,6 +25,20 @@ CML buffer drives the PLL's divider.
           |     5-bit mirror DAC <-- code[4:0], en, done <-- krivco_cal (clk, en, floor) --> fail
           |     iref 100 uA
 ```
+
+In short, with the run and the source of each figure (the sections below give the rest, and the datasheet's
+section for the PLL designer gives the band choice, KVCO over vtune, drift, the inputs' loads, the buffer, each
+block's current and what the off-core coil must be):
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Frequency | 2.216 to 2.794 GHz at typical, 2.099 to 2.918 GHz over the corners, in 16 bands that overlap by at least 34 MHz | CI run of commit ba0f100 | extracted core |
+| KVCO | 42 to 78 MHz/V at typical, each band's average over vtune | CI run of commit ba0f100 | extracted core |
+| KVCO over vtune | 70 to 125 MHz/V from 0.48 to 1.04 V, falling to 3 to 27 MHz/V from 1.32 to 1.6 V, at typical | `make kvco`, 2026-12-25, uncommitted tree on commit 681005c | schematic |
+| Phase noise at typical | -83.9 dBc/Hz at 100 kHz, -115.3 at 1 MHz and -139.7 at 10 MHz, with -117.9 and -114.5 at 1 MHz at slow_cold and fast_hot. The CI run below predates the model's indirect FM and gives -121.8 at 1 MHz. | `make model-sweep` on commit e572b54 (doc/model.rst) | model, extracted-core parameters |
+| Current and power | 18.0 mA, 32.4 mW at typical after calibration | CI run of commit ba0f100 | extracted core |
+| Area | pair 207 um2, bank 6629 um2 and tail DAC 14113 um2. The assembled core and the other blocks are not drawn. | the layout pictures below | drawn layout |
+| Supply and temperature | 1.62 to 1.98 V, -20 to 100 C | the specification's ranges, whose ends every run's corners take | |
 
 The pair, tail DAC and bank are drawn by `layout/krivco_core.py` (`make layout`, pictures by `make pictures`):
 
@@ -164,6 +182,18 @@ Magic, Netgen, KLayout, Yosys, OpenROAD with its stock flow under `FLOW_HOME`, a
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list
 in `signoff/pending`. CI's test command is `make check` (`bash .ci/run`), which ends with the unit tests.
 
+On a fresh machine that has those tools, two commands set krivco up and run it. Each installs make and patch with
+apt where they are missing and numpy, pytest, gdstk and matplotlib with pip, checks that the tools are there, and
+then runs its make target:
+
+    bash tools/setup cal     # one calibration at typical, band 8, printing its figures
+    bash tools/setup check   # every configuration in signoff/, then the tests, as CI runs them
+
+`make help` lists every target with one line each. `make cal`, `make startup` and `make tune` take CORNER (typical,
+slow_cold or fast_hot) and BAND (0 to 15), and `make cal` also EDGE (1 for band 0 at vtune high, 2 for band 15 at
+vtune low). A value outside those is refused before anything runs, and each target names its corner, band and run
+folder under build/sim/.
+
     make cal        # one cal run at typical, band 8, with the FSM, printing its figures
     make layout     # draws the pair, tail DAC and bank into build/gds/
     make check      # builds the FSM and the layout, runs signoff on every configuration in signoff/, then the tests
@@ -174,12 +204,19 @@ in `signoff/pending`. CI's test command is `make check` (`bash .ci/run`), which 
     make model-sweep   # outside CI: the model bench at each corner, then the model over offset and tail code
     make datasheet RUN="..." SWEEP_RUN="..."   # outside CI: doc/datasheet.md's tables and curves
 
+    make kvco       # outside CI: KVCO over vtune in every band at typical, into build/kvco/kvco.txt
+    make drift      # outside CI: frequency at band 8 and code 13 from -40 to 100 C, into build/drift/drift.txt
+    make ports      # outside CI: vtune's and vvar's load, iref's voltage, the buffer's output, block currents
+
 `make startup`, `make tune` and `make comparator` run the other benches at one corner each. `make logic` runs the
 FSM's self-checking bench and reset test in Icarus, and `make flow` takes the FSM through the stock OpenROAD flow
 into build/flow and times it at the slow and fast corners. The model also runs on its own from a JSON file of
 parameters (`python3 -m krivco.model params.json`), which each model run writes. `make datasheet` reads the last
 sign-off run of the whole circuit (RUN_FOLDER, build/signoff/krivco by default) and the last model sweep
-(build/model_sweep), and RUN and SWEEP_RUN name those runs in every table and curve. The Python measurements need
+(build/model_sweep), and RUN and SWEEP_RUN name those runs in every table and curve. It writes all of its tables
+and curves or none, and a missing input names the target that makes it. The long targets print a line with the
+time as each configuration or run starts and ends, and `make model-sweep`, `make tail-fm`, `make kvco`, `make drift`
+and `make ports` write into a new folder that replaces the last one only when complete. The Python measurements need
 numpy, the layout script gdstk, the tests pytest, and the datasheet's curves matplotlib, which CI does not install
 since CI does not draw them.
 
@@ -193,8 +230,9 @@ since CI does not draw them.
 | rtl/ | krivco_cal, the calibration FSM |
 | benches/ | ngspice decks: startup, cal, tune, tune_high, dac_steps, comparator, detector, fsm and their includes; the model bench's decks in benches/model/; the FSM's Icarus benches in benches/logic/ |
 | flow/ | the OpenROAD flow's configuration, constraints and the corner timing script of the FSM |
-| krivco/ | waveform measurements that the decks' post steps run, the phase-noise model and its command bench, the finger folding of extracted netlists, the logic bench's and flow's command scripts, and the datasheet's generator |
+| krivco/ | waveform measurements that the decks' post steps run, the phase-noise model and its command bench, the finger folding of extracted netlists, the logic bench's and flow's command scripts, the datasheet's generator and the readers of the KVCO, drift and port runs |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
+| tools/ | setup, which installs the packages that krivco needs and then runs a make target |
 | tests/ | measurement tests on signals with known answers, bench tests, planted faults |
 | doc/ | datasheet and its curves, design review, design notes, phase-noise model record, crossings record, the records of rows missed after three attempts (doc/attempts/) and layout pictures |
 

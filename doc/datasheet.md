@@ -205,6 +205,164 @@ a noise run of its own (the model sweep, outside CI):
 
 ![Phase noise against tail code](datasheet_pn_code.png)
 
+## For the PLL designer
+
+This section gathers what a PLL around krivco needs. Each figure names the run it comes from and whether it comes
+from the model, the schematic or the extracted core. Where a figure was not measured, we say so.
+
+### Choosing the band
+
+Band 0 is the highest and each step of the band code adds capacitance, so the frequency falls by 18 to 41 MHz a
+band, the most at the top. The band table under Results gives both ends of every band at each corner (CI run of
+commit ba0f100, extracted core). Neighbouring bands overlap by at least 34 MHz at every corner, so every frequency
+from 2.40 to 2.60 GHz lies inside some band with vtune between 0.2 V and vdd - 0.2 V. Which band that is depends
+on the corner (same run):
+
+| Corner | Bands that reach into 2.40 to 2.60 GHz | Bands that hold 2.40 GHz | Bands that hold 2.60 GHz |
+|---|---|---|---|
+| typical | 3 to 10 | 9, 10 | 3, 4 |
+| slow_cold | 0 to 6 | 5, 6 | 0, 1 |
+| fast_hot | 6 to 15 | 13, 14, 15 | 6, 7, 8 |
+
+The PLL should therefore find the band on the chip rather than from a table. A binary search over the four band
+bits with vtune held at mid supply and a frequency count against the reference takes four steps. Every band
+change costs a new calibration, en low and then high, which takes 630 ns from enable to done at every corner (CI
+run of commit ba0f100, extracted core). The output runs during calibration at changing codes, so the count should
+start after done, and the benches read the frequency from 60 ns after done. The calibration cannot be skipped,
+because the amplitude at a frozen code moves by more than 10% from band to band.
+
+Each calibration also holds code 31 for the 50 ns of the enable synchroniser and the 100 ns of trial 0. In that
+time the pair's drain to source reaches 2.38 V at band 8 and 3.00 V at band 0 with vtune high at fast_hot, above
+the 1.98 V rating of a thin-oxide device (CI run of commit ba0f100, extracted core, table under Calibration). So
+every enable costs about 150 ns at up to 3.0 V. We have no lifetime data for thin oxide at 3 V, so this sheet
+claims no number of enables that the IP survives. The chip's reliability review has to count the enables of a
+product's life, four or five a band search, against that stress.
+
+### Tuning gain
+
+KVCO is far from constant over vtune. The inversion-mode varactors give the most gain in the middle of the range,
+87 to 125 MHz/V from 0.48 to 1.04 V in bands 0 to 14 and 70 to 81 MHz/V in band 15, and little near the ends, 25
+to 62 MHz/V from 0.2 to 0.48 V and 3 to 27 MHz/V from 1.32 to 1.6 V. Band 0 has the most gain, since there the
+varactors are the largest share of the tank's capacitance. The loop should be designed for the mid-range gain and
+hold vtune between about 0.5 and 1.3 V by its choice of band, because towards the ends its gain falls by up to a
+factor of 30. The averages of the band table under Results (42 to 78 MHz/V at typical) are straight lines between
+the ends and hide this.
+
+Run: `make kvco`, 2026-12-25, uncommitted tree on commit 681005c, at typical (tt, 1.8 V, 27 C). Three tune runs
+each calibrate at band 8, hold the landing code (13 in all three) and read every band at two vtune points from the
+transient's frequency. Source: every block from its schematic, because the tree then simulated the core from its
+schematic while the assembled core was being drawn. The frequencies run 1.0 to 2.3% above the extracted core's in
+the band table. The extracted core's gain over vtune was not measured. KVCO in MHz/V between neighbouring points:
+
+| Band | 0.2 to 0.48 V | 0.48 to 0.76 V | 0.76 to 1.04 V | 1.04 to 1.32 V | 1.32 to 1.6 V | least | greatest |
+|---|---|---|---|---|---|---|---|
+| 0 | 62 | 121 | 125 | 83 | 27 | 27 | 125 |
+| 1 | 58 | 115 | 110 | 80 | 26 | 26 | 115 |
+| 2 | 54 | 113 | 104 | 76 | 23 | 23 | 113 |
+| 3 | 50 | 110 | 104 | 72 | 19 | 19 | 110 |
+| 4 | 45 | 110 | 104 | 68 | 16 | 16 | 110 |
+| 5 | 43 | 107 | 104 | 64 | 14 | 14 | 107 |
+| 6 | 40 | 105 | 104 | 60 | 11 | 11 | 105 |
+| 7 | 39 | 103 | 104 | 56 | 9 | 9 | 104 |
+| 8 | 33 | 104 | 104 | 51 | 9 | 9 | 104 |
+| 9 | 33 | 99 | 103 | 49 | 7 | 7 | 103 |
+| 10 | 31 | 97 | 102 | 46 | 6 | 6 | 102 |
+| 11 | 30 | 94 | 100 | 44 | 5 | 5 | 100 |
+| 12 | 28 | 92 | 99 | 40 | 5 | 5 | 99 |
+| 13 | 27 | 90 | 96 | 38 | 5 | 5 | 96 |
+| 14 | 25 | 87 | 95 | 35 | 4 | 4 | 95 |
+| 15 | 31 | 70 | 81 | 33 | 3 | 3 | 81 |
+
+The model's settled df/dvtune at band 8 and mid vtune, 100.5 MHz/V from extracted-core parameters (`make
+model-sweep` on commit e572b54, doc/model.rst), agrees with the 104 MHz/V here.
+
+### Drift over temperature
+
+At a fixed band and code the frequency falls as the chip warms, by 15.2 MHz over the specified -20 to 100 C, a
+least-squares slope of -0.129 MHz/C or -53 ppm/C at band 8. Against the mid-range KVCO of about 100 MHz/V that is
+0.15 V of vtune, so a loop that locks near mid vtune and keeps its band and code stays within the range of high
+gain over the whole temperature range. A new calibration at a later enable may land on another code, which moves
+the frequency by about 4.7 MHz a code (df/dI_T of -9.2 MHz/mA at typical in doc/model.rst, 0.52 mA a code). That
+case was not run.
+
+Run: `make drift`, 2026-12-25, uncommitted tree on commit 681005c, at typical process and 1.8 V, band 8, code 13,
+mid vtune. The start-up bench runs without calibration at each temperature and the frequency is read over the last
+50 ns of 250 ns after enable, with the tail's gate-line filter bypassed as during a search. Source: extracted
+krivco_core (the assembled pair, tail DAC and bank), every other block from its schematic. -40 C lies below the
+specified range.
+
+| Temperature (C) | f (GHz) | from 27 C (MHz) | differential peak (V) |
+|---|---|---|---|
+| -40 | 2.4588 | +9.3 | 1.215 |
+| -20 | 2.4559 | +6.4 | 1.207 |
+| 27 | 2.4495 | +0.0 | 1.187 |
+| 100 | 2.4407 | -8.8 | 1.157 |
+
+### Inputs
+
+| Input | Range | Load | Allowed noise at 1 MHz |
+|---|---|---|---|
+| vtune | 0.2 V to vdd - 0.2 V, frequency rises with it | 1.60 to 1.66 pF at 0.2 V, 0.51 to 0.62 pF at vdd/2 and 0.28 to 0.32 pF at vdd - 0.2 V over the corners. At most 6.6 pA of DC current at typical and 304 pA at fast_hot. | 17.2 nV/rtHz |
+| vvar | 1.4 V, the only value simulated | 3.26 to 3.34 pF at 1 MHz through two 20 kohm resistors, no DC current | 21.3 nV/rtHz |
+| iref | 100 uA into the pin | The pin sits at 0.77 V (fast_hot) to 0.85 V (slow_cold), where the chip's bias source must deliver its 100 uA. | IREF_NOISE |
+| vdd | 1.62 to 1.98 V | 18.0 mA at typical after calibration (CI run of commit ba0f100, extracted core) | 30.7 nV/rtHz |
+
+The loads come from `make ports`, 2026-12-25, uncommitted tree on commit 681005c: the schematics of the varactor,
+tail DAC, buffer, detector and divider at each corner's process, supply and temperature, with the tank held at
+vdd and no oscillation. The allowed noise is the least over the corners of what each input may carry for its own
+term to reach -118 dBc/Hz (`make model-sweep` on commit e572b54, doc/model.rst, model with extracted-core
+parameters). vtune drives the varactors' sources and drains, whose gates hang from vvar through 20 kohm. A vtune
+step therefore moves the frequency at once through the coupling capacitors and then settles with the gates' pole
+near 4 MHz, 150 to 190 ns to within 1% (varactor schematic, doc/model.rst). The loop filter should see that pole
+and the capacitance above. How far vvar may move from 1.4 V was not measured.
+
+### Output buffer
+
+The buffer is a resistor-loaded pair with 300 ohm loads from vdd and a tail of about 2.4 mA mirrored from iref. At rest its
+output impedance a side is 275 to 279 ohm at 10 MHz and 255 to 257 ohm at 2.5 GHz over the corners (`make
+ports`, same run, schematic). The benches load it with the divider's input stage, an nfet_01v8 pair of 4/0.15 um a
+side with a 0.5 mA tail and resistor loads, and 20 fF of wire a side. Into that load the differential swing is
+0.655 to 0.734 V peak and the common mode 1.31 to 1.66 V over the corners (CI run of commit ba0f100, extracted
+core). No heavier load was simulated. As an estimate, not a measurement, the 300 ohm loads put the output pole at
+2.6 GHz with about 200 fF a side, the buffer's own drains included, so a divider input should stay well below
+that.
+
+### Current of each block
+
+| Block | typical | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| tail current at code 13 (through the coil) | 6.67 | 6.65 | 6.63 | mA |
+| tail DAC, dumped part and bit drivers (from vdd) | 9.24 | 9.11 | 9.35 | mA |
+| buffer | 2.39 | 2.32 | 2.44 | mA |
+| peak detector and replica | 0.039 | 0.040 | 0.037 | mA |
+| reference divider | 0.093 | 0.086 | 0.098 | mA |
+
+These come from `make ports` (same run, schematic, at rest with code 13, en and done high). The steering DAC
+draws its full 16 mA at every code, the tail taking the code's share and vdd the rest. The comparator draws
+current only while it is strobed during calibration, and the bank's inverters and the calibration logic draw none
+at rest. Those three were not measured. The whole IP takes 32.4 mW, 18.0 mA, at typical after calibration (CI run
+of commit ba0f100, extracted core).
+
+### The off-core coil
+
+Every bench uses a lumped coil of two 1 nH halves, each with 1.571 ohm in series (a Q of 10 at 2.5 GHz), and the
+centre tap on the IP's vdd. The coil the chip uses must match that:
+
+- Inductance 2 nH between tankp and tankn, Q of at least 10 at 2.5 GHz, the route to the core included.
+- Centre tap to the IP's own vdd, with low impedance. The whole tail current, about 6.7 mA at the landing code
+  (model bench, CI run of commit ba0f100), flows through it, and the benches feed the IP's rail through 1 ohm.
+- Route: the benches load each tank node with 70 fF of route and no route resistance, so the route's resistance
+  must be counted inside the Q of 10. A lower Q was not simulated.
+- Capacitance budget: at slow_cold the top of band 0 reaches 2.675 GHz against the 2.60 GHz needed, and at
+  fast_hot the bottom of band 15 reaches 2.335 GHz against 2.40 GHz (CI run of commit ba0f100, extracted core).
+  We computed from these, and did not simulate, that the product of the tank's inductance and capacitance may rise
+  by 5.9% and fall by 5.3%. Extra capacitance only raises it, so the route and the coil's own capacitance may add
+  about 208 fF a side beyond the benches' 70 fF, less whatever the inductance lies above 2 nH.
+- Self-resonance: the coil's own capacitance counts in that budget. A self-resonance of 15 GHz puts about 113 fF a
+  side across the tank and one of 10 GHz about 253 fF, more than the whole budget, so the coil's self-resonance
+  must lie above about 15 GHz (computed).
+- The model has no self-resonance, no coupling to other coils and no substrate loss. None of those was simulated.
+
 ## Layout
 
 | krivco_pair | krivco_bank |
