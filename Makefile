@@ -18,7 +18,7 @@ help:
 	@echo 'make logic                                   the FSM bench and reset test in Icarus'
 	@echo 'make flow                                    the FSM through the OpenROAD flow, timed at slow and fast'
 	@echo 'make model                                   the phase-noise model bench at typical'
-	@echo 'make check                                   layout, extraction, every signoff configuration, then the tests'
+	@echo 'make check                                   layout, extraction, every signoff configuration, the tests beside them'
 	@echo 'make test                                    the Python tests alone'
 	@echo 'make rtl | layout | extract | pictures       the FSM build, the drawn GDS, their extraction, the layout PNGs'
 	@echo 'make model-sweep                             outside CI: the model at each corner, over offset and tail code'
@@ -245,7 +245,8 @@ crossings: rtl extract
 	begun=$$(date +%s); signoff run crossings/krivco_crossings.toml --only spec -v; code=$$?; \
 	echo "$$(date +%T) end crossings, exit $$code, after $$(( $$(date +%s) - begun )) s"; exit $$code
 
-# The whole circuit takes most of the time, so every other configuration runs beside it on two cores
+# The whole circuit takes most of the time, so every other configuration, and then the tests, run beside it on two
+# cores
 OTHERS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 check: rtl extract
@@ -262,10 +263,13 @@ check: rtl extract
 	  code=$$?; [ $$code = 0 ] || status=1; \
 	  echo "$$(date +%T) end signoff run $$config, exit $$code, after $$(( $$(date +%s) - begun )) s"; \
 	done; \
+	begun=$$(date +%s); echo "$$(date +%T) start tests"; \
+	$(MAKE) --no-print-directory test > build/logs/tests.log 2>&1; \
+	code=$$?; [ $$code = 0 ] || status=1; \
+	echo "$$(date +%T) end tests, exit $$code, after $$(( $$(date +%s) - begun )) s"; \
 	wait $$whole || status=1; \
-	cat build/logs/krivco.log $(patsubst signoff/%.toml,build/logs/%.log,$(OTHERS)); \
+	cat build/logs/krivco.log $(patsubst signoff/%.toml,build/logs/%.log,$(OTHERS)) build/logs/tests.log; \
 	exit $$status
-	$(MAKE) test
 
 test: rtl
 	python3 -m pytest -q tests

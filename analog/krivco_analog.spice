@@ -12,7 +12,7 @@ xfixedp tankp vss sky130_fd_pr__cap_mim_m3_1 w=35.06 l=35.06
 xfixedn tankn vss sky130_fd_pr__cap_mim_m3_1 w=35.06 l=35.06
 
 * AMPLITUDE DETECTION
-xdivider vdd vss v04 v50 v60 v80 vtrip krivco_divider
+xdivider vdd vss en v04 v50 v60 v80 vtrip krivco_divider
 xdetector vdd vss en iref v50 vtrip tankp tankn peak ref krivco_peak_detector
 xcomparator vdd vss cmp_clk peak ref cmp krivco_comparator
 
@@ -46,7 +46,7 @@ cwire_vvar vvar vss 20f
 cwire_v04 v04 vss 20f
 cwire_v50 v50 vss 20f
 cwire_v60 v60 vss 20f
-cwire_v70 v80 vss 20f
+cwire_v80 v80 vss 20f
 cwire_vtrip vtrip vss 10f
 cwire_peak peak vss 10f
 cwire_ref ref vss 10f

@@ -30,6 +30,9 @@ xdone done_source 0 0 vdd_logic vdd_logic done sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(xdut.xcore.xdac.gate) v(xdut.tail) v(tankp) v(tankn) i(vsupply)
+* The charge tolerance of the cal and tune benches, which drops the rejected steps (design notes, section
+* "Simulation time")
+option chgtol=1e-14
 tran 10p 710n 0 10p
 linearize
 

@@ -56,7 +56,7 @@ vsensep tankp detp 0
 vsensen tankn detn 0
 
 * DUT
-xdiv vdd 0 v04 v50 v60 v80 vtrip krivco_divider
+xdiv vdd 0 en v04 v50 v60 v80 vtrip krivco_divider
 xdet vdd 0 en nbias v50 vtrip detp detn peak ref krivco_peak_detector
 
 * COMPARATOR LOAD

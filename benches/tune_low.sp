@@ -36,7 +36,10 @@ xstrobe strobe_source 0 0 vdd_logic vdd_logic cmp_clk sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(tankp) v(tankn)
-tran 5p 200n 0 5p
+* The charge tolerance of the cal and tune benches, which drops the rejected steps (design notes, section
+* "Simulation time")
+option chgtol=1e-14
+tran 10p 200n 0 8.13p
 let tank = v(tankp) - v(tankn)
 meas tran t_first when tank=0 rise=1 td=155n
 meas tran t_last when tank=0 rise=41 td=155n

@@ -44,7 +44,7 @@ Final run
 ---------
 
 Run: ``signoff run crossings/krivco_crossings.toml --only spec -v -j 3`` (the command of ``make crossings``, on
-three cores), 2026-12-25, on the tree of commit COMMIT_A, with the assembled core drawn and extracted as one cell
+three cores), 2026-12-25, on the tree of commit 0bf59c2, with the assembled core drawn and extracted as one cell
 (fingers folded, see the design notes) and every other block from its schematic. Verdict: 11 of 11 rows met, in
 1122 s. The buffer, the divider's taps and the detector bench are those of the same tree (design notes, section
 "Assembled core and repairs").

@@ -289,14 +289,15 @@ Assembled core and repairs
 --------------------------
 
 - **The pair's tail had nowhere to go.** Its tail bus lay between the two tank buses, so a route could leave it
-  only sideways or over one tank bus, and either would load one side more than the other. The pair is now turned
-  a quarter turn: tankp's bus lies on the left, tankn's on the right and the tail bus on the centre line, which the
+  only sideways or over one tank bus, and either would load one side more than the other. The pair is now turned a
+  quarter turn: tankp's bus lies on the left, tankn's on the right and the tail bus on the centre line, which the
   tail leaves downwards to the DAC and the tank routes upwards to the bank, whose halves are mirrored about the
-  same line. The extraction gives tankp 148.34 fF and tankn 148.42 fF of wiring, -0.07 fF apart (``make extract``).
+  same line. The extraction gives tankp 148.34 fF and tankn 148.42 fF of wiring, -0.07 fF apart (``make
+  extract``).
 - **The tail route's met3 came too close to the tail vias.** The route's met3 ended within met3 spacing of the
   outer source strips' via2, so the tail bus now runs 0.1 um past the outer strips and encloses them.
-- **A split switch crowded its neighbour.** With each bank switch drawn as two mirrored halves, bit 0's switch grew
-  and its substrate ring came within spacing of bit 1's lane; its centre moved from 3.875 to 4.3 um.
+- **A split switch crowded its neighbour.** With each bank switch drawn as two mirrored halves, bit 0's switch
+  grew and its substrate ring came within spacing of bit 1's lane; its centre moved from 3.875 to 4.3 um.
 - **Magic counted a net's junctions twice again.** In the assembled core a shorted dummy finger took the whole
   junction area of its net once more besides each finger's share (26.65 um2 on the pair's tail, 98.3 um2 in the
   core). A shorted dummy carries no current, so the folding now drops a device whose drain, gate and source are
@@ -307,21 +308,50 @@ Assembled core and repairs
 - **The pair's gain hid the bank's loss.** The model leaves the pair's negative conductance out of the tank and
   keeps only its susceptance. In the assembled core the pair and the bank are one block, so the same rule dropped
   the bank's loss as well. The core's conductance is now read from a second AC run at code 0, where the pair
-  carries no tail current and only its junctions and wires load the tank. At typical the core takes 12.7% of
-  the tank's loss and the inductor 86.0% (model bench on the assembled core's extraction).
+  carries no tail current and only its junctions and wires load the tank. At typical the core takes 12.7% of the
+  tank's loss and the inductor 86.0% (``make model-sweep`` on the tree of commit 0bf59c2, 2026-12-25).
 - **The buffer's tail mirror had no headroom at slow_cold.** With the gates on v70 and a series en switch, the
   mirror had about 0.10 V across it after done at slow_cold and gave about 1.8 mA instead of 2.5. The gates now
-  rest on v80, the pair is 20/0.15, and en switches the mirror's gate through 50 kohm, so no switch sits in the
-  tail. One cal run at slow_cold (``make cal CORNER=slow_cold``, 2026-12-25, extracted core) reads 0.33 V across
-  the tail after done, 0.28 V at its lowest, and 0.84 V of differential swing at the divider.
+  rest on v80, the pair is 20/0.15, and no switch sits in the tail (next entry). One cal run at slow_cold
+  (``signoff sim signoff/krivco.toml cal startup --corner slow_cold --samples 0``, 2026-12-25, extracted core)
+  reads 0.36 V across the tail after done, 0.30 V at its lowest, and 0.77 V of differential swing at the
+  divider.
+- **The buffer's mirror gate pulled the tail DAC's reference.** The first repair of the headroom switched the
+  mirror's gate with en and charged it from nbias through 50 kohm. Each enable then took about 1 pC from the tail
+  DAC's reference over some 200 ns. In the DAC's own configuration (CI run of commit 0bf59c2, extracted DAC) the
+  gate line moved 10.99 mV after enable at typical against 10 mV, and 5.83 mV at the first code step at
+  slow_cold. The IP's supply current was still rising 100 ns after enable (16.5 mA against 18.35 mA settled at
+  typical), which hid the DAC's own enable surge: the row read 9.9% at fast_hot. Putting the mirror's gate back on
+  nbias behind an 80/0.15 series switch still left 10.12 mV at fast_hot, 4.4 mV of it from the mirror's channel
+  charge as its drain rose out of triode (5.73 mV with the mirror removed; ``signoff sim
+  signoff/krivco_tail_dac.toml dac_steps --corner fast_hot``, 2026-12-25), and the switch took 35 mV of the
+  headroom. The mirror now takes its gate from a diode of its own, a 5/0.5 finger fed with a 50 uA copy of the
+  reference through a pfet mirror that en switches, so its gate charge never reaches nbias and no switch sits in
+  the tail. dac_steps then reads 9.29 mV after enable at typical and 5.72 mV at fast_hot (same command at
+  each corner, 2026-12-25). A DC run of the buffer with the reference's two 5/0.5 fingers gives 2.32 mA of tail
+  at typical, 2.04 mA at slow_cold and 2.55 mA at fast_hot: the copy runs at a higher drain voltage than the
+  diode, and the mirror's gate sits 13 mV below nbias at slow_cold.
+- **The bank's rest string broke the standby current.** The bank's rest string (next entry) drew its 80 uA with
+  en low too, so the IP drew 92.9, 80.5 and 121.5 uA in standby at typical, slow_cold and fast_hot against the
+  50 uA of dac_standby (CI run of commit 0bf59c2, krivco_tail_dac). Switching the string from vdd with en, so
+  that v04 and v60 fell to vss in standby, broke band 0: plates that start from vss under trial 0's swing are
+  pumped low, bits 2 and 3 still rested at 0.69 and 0.48 V against 0.96 V 60 ns after done, and pushing at band
+  0 and slow_cold rose from 8.1 to 34.5 MHz/V (cal bench at slow_cold, 2026-12-25). A keeping string of the same
+  taps cannot hold them alone while the switched string's middle hangs between the taps, so en now switches the
+  string at vdd and joins its own taps to v04 and v60 through an nfet and a transmission gate, and an always-on
+  keeping string of 25 units of about 20 kohm (3.6 uA) holds v04 and v60 in standby. A DC run of the divider reads
+  v60 at 0.600 of vdd with en low and 14 mV lower with en high at typical (the head switch's drop); the cal bench
+  at slow_cold then reads 8.2 MHz/V at band 0 again, and dac_steps 34.3 uA of standby at fast_hot.
 - **The bank's rest tap moved the trip.** The on-plates rested on v04, a tap of the string that also gives v50 and
   vtrip, and the charge that the plates trade at a band change moved the trip by up to 42 mV. v04 and v60 now come
-  from a 25-unit string of their own. A cal run that turns band 7 to band 8 1 ns before enable (every bit toggles;
-  ``signoff sim signoff/krivco.toml cal_band_change`` at each corner, 2026-12-25, extracted core) moves vtrip -
-  v50 by at most 4.7 mV up and 4.2 mV down during the search (fast_hot), and lands at +0.76%, +2.39% and +1.57%
-  of amplitude at fast_hot, typical and slow_cold; at slow_cold the settled band gives +1.57% as well.
-- **Start-up slowed by about 1.6 ns.** At slow_cold the start-up bench reads 8.22 ns at code 31 and 17.36 ns at
-  the floor code in band 15 (``make startup``, 2026-12-25), against 6.65 and 15.99 ns in the CI run of commit
-  681005c. The same bench with that commit's buffer file reads 7.92 and 16.55 ns, so the buffer's new tail (its
-  gate charging through 50 kohm) takes 0.3 to 0.8 ns. The rest came with the assembled core's extraction and the
-  divider's new taps, which were not run apart. Both stay far inside 200 ns.
+  from strings of their own (previous entry). A cal run that turns band 7 to band 8 1 ns before enable (every bit toggles;
+  ``signoff sim signoff/krivco.toml cal_band_change`` at each corner on the tree of commit 0bf59c2, 2026-12-25,
+  extracted core) moves vtrip - v50 by at most 4.7 mV up and 4.2 mV down during the search (fast_hot), and lands
+  at +0.76%, +2.39% and +1.57% of amplitude at fast_hot, typical and slow_cold; at slow_cold the settled band
+  gives +1.57% as well.
+- **Start-up slowed by about 1.2 ns.** At slow_cold the start-up bench reads 7.81 ns at code 31 and 16.91 ns at the
+  floor code in band 15 (``signoff sim signoff/krivco.toml cal startup --corner slow_cold --samples 0``,
+  2026-12-25, extracted core), against 6.65 and 15.99 ns in the CI run of commit 681005c. With the buffer's gate
+  charged from nbias through 50 kohm the same bench had read 8.22 and 17.36 ns, and 7.92 and 16.55 ns with the
+  buffer of commit 681005c. The rest came with the assembled core's extraction and the divider's new taps, which
+  were not run apart. Both stay far inside 200 ns.

@@ -301,15 +301,17 @@ each row says what was done and what was not.
    * - D8
      - The buffer's tail mirror has about 0.10 V across it after done at slow_cold.
      - minor
-     - The gates rest on v80 instead of v70, the pair is 20/0.15, and en switches the mirror's gate through
-       50 kohm instead of a switch in series with the tail. The tail now has 0.33 V across it at slow_cold after
-       done (0.28 V at its lowest), and the swing comment gives the simulated swings.
-     - cal.buffer_tail_v and buffer_tail_min_v at every corner in CI; ``make cal CORNER=slow_cold``,
-       2026-12-25 (design notes, section Assembled core and repairs)
+     - The gates rest on v80 instead of v70, the pair is 20/0.15, and the mirror takes its gate from a diode of
+       its own, fed with a 50 uA copy of the reference that en switches, so no switch sits in the tail and the
+       mirror's gate charge never reaches the tail DAC's reference. The tail has 0.36 V across it at slow_cold
+       after done (0.30 V at its lowest), and the swing comment gives the simulated swing.
+     - cal.buffer_tail_v and buffer_tail_min_v at every corner in CI; ``signoff sim signoff/krivco.toml cal
+       startup --corner slow_cold --samples 0``, 2026-12-25 (design notes, section Assembled core and repairs)
    * - D9
      - The bank's on-plates rest on v04, a tap of the string that sets the trip, so a band change moves the trip.
      - minor
-     - v04 and v60 come from a 25-unit string of their own. A cal case that turns band 7 to band 8 (every bit
+     - v04 and v60 come from strings of their own: one of 80 uA that en switches, and an always-on keeping
+       string of 3.6 uA that holds them in standby. A cal case that turns band 7 to band 8 (every bit
        toggles) 1 ns before enable moves vtrip - v50 by at most 4.7 mV over the search at every corner, and the
        amplitude lands within 0.01% of the settled band's at slow_cold.
      - amplitude_after_band_change at fast_hot in CI; the same bench at typical and slow_cold, 2026-12-25

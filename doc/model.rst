@@ -2,11 +2,11 @@ Phase-noise model
 =================
 
 The phase noise of krivco is an estimate. ngspice has no periodic noise analysis, so we take the oscillator's
-parameters from AC, .noise and transient runs of the circuit, with the pair, tail DAC and bank extracted, and put
-them into Leeson's form with the noise factor of Rael and Abidi ("Physical Processes of Phase Noise in Differential
-LC Oscillators", sections "Thermally Induced Phase Noise" and "Proving Leeson's Hypothesis"), plus their indirect
-FM (section "Fundamental Sources of FM in Oscillators"): every low-frequency noise that moves the frequency. The
-indirect FM holds the tail's flicker, which sets the phase noise at 1 MHz.
+parameters from AC, .noise and transient runs of the circuit, with the assembled core (pair, tail DAC and bank in
+one cell) extracted, and put them into Leeson's form with the noise factor of Rael and Abidi ("Physical Processes
+of Phase Noise in Differential LC Oscillators", sections "Thermally Induced Phase Noise" and "Proving Leeson's
+Hypothesis"), plus their indirect FM (section "Fundamental Sources of FM in Oscillators"): every low-frequency
+noise that moves the frequency. The indirect FM holds the tail's flicker, which sets the phase noise at 1 MHz.
 
 Model
 -----
@@ -124,10 +124,11 @@ unit. The model's frequency never uses the oscillator transient's frequency, whi
 Results at the corners
 ----------------------
 
-Run: ``make model-sweep`` on the tree of commit e572b54, whose first step runs ``signoff sim signoff/krivco.toml
-model --corner CORNER`` at each corner side by side (about 10 minutes each). Source: model estimates from
-extracted-core parameters, the rest of the circuit from its schematic. The CI run in the README gives the same rows
-from signoff's own run of the bench.
+Run: ``make model-sweep`` on the tree of commit 0bf59c2, 2026-12-25, whose first step runs ``signoff sim
+signoff/krivco.toml model --corner CORNER`` at each corner side by side (about 13 minutes each). Source: model
+estimates from the assembled core's extraction (pair, tail DAC, bank and the routes between them in one cell), the
+rest of the circuit from its schematic. The CI run in the README gives the same rows from signoff's own run of the
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -137,76 +138,86 @@ from signoff's own run of the bench.
      - slow_cold
      - fast_hot
    * - L(1 MHz), dBc/Hz, at most -112 (stretch -118 at typical)
-     - -115.3
-     - -117.9
+     - -115.5
+     - -118.0
      - -114.5
    * - L(100 kHz) / L(10 MHz), dBc/Hz
-     - -83.9 / -139.7
-     - -90.5 / -141.1
-     - -82.0 / -138.7
+     - -83.7 / -139.8
+     - -90.7 / -141.2
+     - -81.8 / -138.8
    * - thermal term alone at 1 MHz, dBc/Hz
-     - -121.8
+     - -121.9
      - -122.3
      - -121.1
    * - share at 1 MHz, %: thermal / tail / gates / vvar / vtune
-     - 22.6 / 52.4 / 20.2 / 1.9 / 2.9
-     - 36.6 / 21.1 / 34.7 / 3.0 / 4.6
-     - 22.1 / 54.4 / 18.8 / 1.9 / 2.9
+     - 23.0 / 51.9 / 20.3 / 1.9 / 2.9
+     - 37.5 / 19.5 / 35.3 / 3.0 / 4.7
+     - 22.3 / 54.4 / 18.6 / 1.9 / 2.8
    * - tail noise at 1 MHz (nA/sqrt(Hz)), filter resistor's share (%)
-     - 0.190, 17.2
-     - 0.190, 13.6
-     - 0.186, 22.8
+     - 0.193, 19.0
+     - 0.192, 15.0
+     - 0.189, 25.2
    * - df/dI_T (MHz/mA)
-     - -9.19
-     - -4.35
-     - -10.57
+     - -8.91
+     - -4.09
+     - -10.36
    * - df/dvvar / df/dvtune / df/dvdd, settled (MHz/V)
-     - -84.1 / 100.5 / -14.2
-     - -86.9 / 103.4 / -6.4
-     - -82.6 / 99.3 / -17.3
-   * - allowed at 1 MHz: vdd / vtune / vvar (nV/sqrt(Hz))
-     - 31.3 / 17.7 / 21.7
-     - 33.7 / 17.2 / 21.3
-     - 30.7 / 17.9 / 21.9
+     - -83.0 / 99.4 / -13.3
+     - -86.8 / 103.3 / -5.1
+     - -81.9 / 98.7 / -16.4
+   * - allowed at 1 MHz: vdd / vtune / vvar (nV/sqrt(Hz)), iref (pA/sqrt(Hz))
+     - 31.6 / 17.9 / 22.0, 289
+     - 34.1 / 17.2 / 21.3, 744
+     - 31.1 / 18.0 / 22.1, 210
    * - model frequency error, %, at most 1
-     - +0.20
-     - +0.17
-     - +0.18
+     - +0.22
+     - +0.19
+     - +0.22
    * - transient frequency (GHz)
-     - 2.4572
-     - 2.3367
-     - 2.5786
+     - 2.4487
+     - 2.3287
+     - 2.5692
    * - tank f0 / model frequency (GHz)
-     - 2.4393 / 2.4620
-     - 2.3106 / 2.3406
-     - 2.5774 / 2.5834
+     - 2.4311 / 2.4541
+     - 2.3033 / 2.3331
+     - 2.5682 / 2.5748
    * - Groszkowski shift / reactive term (ppm)
-     - -626 / +9921
-     - -509 / +13456
-     - -788 / +3135
-   * - pair capacitance, balanced / driven at V0 (fF)
-     - 113.0 / 52.7
-     - 114.5 / 34.6
-     - 111.1 / 83.8
+     - -612 / +10061
+     - -509 / +13454
+     - -764 / +3305
+   * - core capacitance (pair, bank and routes), small-signal / driven at V0 (fF)
+     - 708.1 / 647.6
+     - 782.4 / 702.7
+     - 638.2 / 610.7
+   * - tank loss, %: inductor / core / varactor / buffer and detector
+     - 86.0 / 12.7 / 0.7 / 0.6
+     - 85.2 / 13.7 / 0.6 / 0.5
+     - 86.1 / 12.5 / 0.8 / 0.6
    * - landing code, I_T (mA), V0 (V)
-     - 13, 6.67, 1.191
-     - 13, 6.55, 1.064
-     - 13, 6.76, 1.289
+     - 13, 6.67, 1.186
+     - 13, 6.59, 1.058
+     - 13, 6.73, 1.285
    * - F (pair term, tail term)
-     - 20.1 (3.08, 15.0)
-     - 18.7 (3.02, 13.7)
-     - 20.1 (3.41, 14.7)
+     - 19.8 (3.08, 14.8)
+     - 18.7 (3.04, 13.7)
+     - 20.2 (3.39, 14.8)
 
 The phase_noise row holds at every corner, with 2.5 dB to spare at fast_hot. The stretch row (-118 dBc/Hz at
-typical) is missed by 2.7 dB. At typical and fast_hot the tail's indirect FM is half the total, and almost all of
+typical) is missed by 2.5 dB. At typical and fast_hot the tail's indirect FM is half the total, and almost all of
 it is the mirror units' own flicker (0.17 of the 0.19 nA/sqrt(Hz) at 1 MHz on the schematic), which the gate-line
 filter cannot reach. The two varactor gates' 19 kohm bias resistors come next, about -122 dBc/Hz together. At
 slow_cold df/dI_T is less than half, so the gates and the thermal term lead there.
 
+Against the sweep of the three blocks extracted apart (commit e572b54), the assembled core moves L(1 MHz) by less
+than 0.2 dB at every corner and the transient's frequency down by 8.5 MHz at typical, with the tank routes and the buffer's pair of twice
+the width (not run apart).
+With the pair and the bank in one extracted cell the model reads their capacitance together, and their loss from a
+second AC run at code 0 (design notes, section "Assembled core and repairs").
+
 The reactive term closes the frequency: the pair's capacitance in the oscillation is half of its balanced value or
 less, because each device is off for part of the cycle and the tail is commutated at 2 f0, so the oscillation runs
 faster than the small-signal tank. Attempt 4 of the frequency record (doc/attempts/model_frequency.rst) has the
-figures of each block's shift.
+figures of each block's shift, from the blocks extracted apart.
 
 Phase noise against offset
 --------------------------
@@ -226,28 +237,28 @@ draws the same curves from CI's run.
      - fast_hot (dBc/Hz)
    * - 10 kHz
      - -44.9
-     - -51.7
+     - -51.9
      - -43.6
    * - 100 kHz
-     - -83.9
-     - -90.5
-     - -82.0
+     - -83.7
+     - -90.7
+     - -81.8
    * - 300 kHz
      - -100.6
-     - -105.3
-     - -99.2
+     - -105.4
+     - -99.1
    * - 1 MHz
-     - -115.3
-     - -117.9
+     - -115.5
+     - -118.0
      - -114.5
    * - 3 MHz
-     - -127.1
+     - -127.2
      - -128.9
-     - -126.2
+     - -126.3
    * - 10 MHz
-     - -139.7
-     - -141.1
-     - -138.7
+     - -139.8
+     - -141.2
+     - -138.8
 
 A PLL's loop suppresses the VCO's phase noise inside its bandwidth, so the figures below about 1 MHz matter to
 the loop's design rather than to the output.
@@ -258,7 +269,9 @@ Transistor check of the conversion
 Run: ``make tail-fm`` on the tree of commit e572b54, outside CI (about 10 minutes for the three corners side by
 side). It calibrates as the model's transient does, then from 750 ns drives a 2 MHz sine of 0.2 mA peak into the
 tail node and reads the frequency deviation from the zero-crossing periods of the tank voltage, fitted to a sine
-at 2 MHz. Source: extracted core, transistor transient. This is apart from the model's own step, which it checks.
+at 2 MHz. Source: the pair, tail DAC and bank extracted apart, transistor transient. This is apart from the
+model's own step, which it checks. It was not run again on the assembled core, whose model step reads -8.91,
+-4.09 and -10.36 MHz/mA (results above); the table keeps the step of the same commit beside it.
 
 .. list-table::
    :header-rows: 1
@@ -299,190 +312,190 @@ calibrated code at typical. The sweep writes ``code_sweep.json``, from which the
      - L(1 MHz) (dBc/Hz)
    * - 6
      - 3.08
-     - 0.556
-     - 11.95
-     - -117.44
-     - -121.91
+     - 0.543
+     - 11.81
+     - -117.32
+     - -122.12
      - -114.98
    * - 7
      - 3.59
-     - 0.655
-     - 13.00
-     - -118.50
-     - -121.19
-     - -115.37
+     - 0.639
+     - 12.87
+     - -118.37
+     - -121.38
+     - -115.38
    * - 8
      - 4.10
-     - 0.757
-     - 14.65
-     - -119.24
-     - -120.54
-     - -115.52
+     - 0.740
+     - 14.37
+     - -119.16
+     - -120.74
+     - -115.58
    * - 9
      - 4.62
-     - 0.853
-     - 15.76
-     - -119.96
-     - -119.97
-     - -115.61
+     - 0.835
+     - 15.49
+     - -119.88
+     - -120.16
+     - -115.68
    * - 10
      - 5.13
-     - 0.946
-     - 16.91
-     - -120.55
-     - -119.45
-     - -115.62
+     - 0.926
+     - 16.64
+     - -120.47
+     - -119.64
+     - -115.69
    * - 11
      - 5.64
-     - 1.033
-     - 17.94
-     - -121.06
-     - -118.99
-     - -115.57
+     - 1.013
+     - 17.71
+     - -120.98
+     - -119.16
+     - -115.65
    * - 12
      - 6.16
-     - 1.116
-     - 19.19
-     - -121.43
-     - -118.56
-     - -115.46
+     - 1.096
+     - 18.93
+     - -121.37
+     - -118.72
+     - -115.55
    * - 13 (calibrated)
      - 6.67
-     - 1.195
-     - 20.09
-     - -121.83
-     - -118.16
-     - -115.35
+     - 1.174
+     - 19.91
+     - -121.75
+     - -118.31
+     - -115.44
    * - 14
      - 7.18
-     - 1.270
-     - 20.94
-     - -122.18
-     - -117.79
-     - -115.23
+     - 1.249
+     - 20.87
+     - -122.09
+     - -117.93
+     - -115.32
    * - 15
      - 7.69
-     - 1.345
-     - 21.70
-     - -122.52
-     - -117.44
-     - -115.10
+     - 1.323
+     - 21.74
+     - -122.41
+     - -117.58
+     - -115.18
    * - 16
      - 8.20
-     - 1.422
-     - 21.84
-     - -122.98
-     - -117.10
-     - -114.97
+     - 1.400
+     - 22.42
+     - -122.77
+     - -117.24
+     - -115.05
    * - 17
      - 8.71
-     - 1.491
-     - 22.55
-     - -123.25
-     - -116.79
-     - -114.82
+     - 1.469
+     - 23.16
+     - -123.04
+     - -116.93
+     - -114.90
    * - 18
-     - 9.21
-     - 1.559
-     - 23.38
-     - -123.48
-     - -116.49
-     - -114.66
+     - 9.22
+     - 1.536
+     - 23.96
+     - -123.28
+     - -116.63
+     - -114.74
    * - 19
      - 9.72
-     - 1.624
-     - 24.23
-     - -123.68
-     - -116.21
-     - -114.50
+     - 1.601
+     - 24.82
+     - -123.49
+     - -116.34
+     - -114.58
    * - 20
      - 10.22
-     - 1.687
-     - 25.22
-     - -123.84
-     - -115.95
-     - -114.34
+     - 1.664
+     - 25.75
+     - -123.66
+     - -116.07
+     - -114.42
    * - 21
-     - 10.72
-     - 1.748
-     - 26.23
-     - -123.98
-     - -115.69
-     - -114.17
+     - 10.73
+     - 1.724
+     - 26.74
+     - -123.81
+     - -115.81
+     - -114.25
    * - 22
-     - 11.22
-     - 1.808
-     - 27.30
-     - -124.10
-     - -115.45
-     - -114.01
+     - 11.23
+     - 1.783
+     - 27.77
+     - -123.94
+     - -115.56
+     - -114.09
    * - 23
      - 11.72
-     - 1.866
-     - 28.41
-     - -124.20
-     - -115.21
-     - -113.85
+     - 1.841
+     - 28.85
+     - -124.05
+     - -115.32
+     - -113.93
    * - 24
-     - 12.21
-     - 1.923
-     - 29.53
-     - -124.29
-     - -114.99
-     - -113.69
+     - 12.22
+     - 1.897
+     - 29.85
+     - -124.16
+     - -115.09
+     - -113.77
    * - 25
-     - 12.70
-     - 1.978
-     - 30.70
-     - -124.36
-     - -114.77
-     - -113.54
+     - 12.71
+     - 1.951
+     - 30.97
+     - -124.25
+     - -114.87
+     - -113.62
    * - 26
-     - 13.19
-     - 2.031
-     - 31.89
-     - -124.43
-     - -114.56
-     - -113.39
+     - 13.20
+     - 2.004
+     - 32.09
+     - -124.33
+     - -114.65
+     - -113.46
    * - 27
-     - 13.67
-     - 2.084
-     - 33.07
-     - -124.50
-     - -114.37
-     - -113.24
+     - 13.69
+     - 2.056
+     - 33.22
+     - -124.40
+     - -114.45
+     - -113.31
    * - 28
-     - 14.16
-     - 2.136
-     - 34.23
-     - -124.56
-     - -114.17
-     - -113.09
+     - 14.17
+     - 2.108
+     - 34.32
+     - -124.47
+     - -114.25
+     - -113.17
    * - 29
-     - 14.64
-     - 2.186
-     - 35.41
-     - -124.62
-     - -113.99
-     - -112.95
+     - 14.65
+     - 2.157
+     - 35.44
+     - -124.53
+     - -114.06
+     - -113.02
    * - 30
-     - 15.12
-     - 2.236
-     - 36.55
-     - -124.67
-     - -113.81
-     - -112.82
+     - 15.13
+     - 2.206
+     - 36.56
+     - -124.59
+     - -113.88
+     - -112.88
    * - 31
-     - 15.59
-     - 2.285
-     - 37.69
-     - -124.73
-     - -113.64
-     - -112.68
+     - 15.61
+     - 2.254
+     - 37.66
+     - -124.65
+     - -113.71
+     - -112.75
 
 The thermal term keeps falling with code, but the tail's indirect FM grows with I_T, since the units' flicker
-current grows with it while df/dI_T is held at the calibrated code's value. The total is flat within 0.3 dB from
-code 7 to 14, lowest at code 10 (-115.6 dBc/Hz), and the calibrated code gives up 0.3 dB against it. That flat
+current grows with it while df/dI_T is held at the calibrated code's value. The total is flat within 0.4 dB from
+code 7 to 14, lowest at code 10 (-115.7 dBc/Hz), and the calibrated code gives up 0.25 dB against it. That flat
 bottom rests on one sensitivity for every code; the real df/dI_T changes with amplitude, so the sweep says no more
 than that the calibrated code lies in the flat part.
 

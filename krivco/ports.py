@@ -72,7 +72,7 @@ vdd_divider vdd_divider 0 {vdd}
 vlogic high 0 {vdd}
 vtail tail 0 0.8
 xdac vdd_dac 0 iref high high high 0 high high 0 tail krivco_tail_dac
-xdivider vdd_divider 0 v04 v50 v60 v80 vtrip krivco_divider
+xdivider vdd_divider 0 high v04 v50 v60 v80 vtrip krivco_divider
 xdetector vdd_detector 0 high iref v50 vtrip tankp tankn peak ref krivco_peak_detector
 xbuffer vdd_buffer 0 high iref v80 tankp tankn outp outn krivco_buffer
 iprobe 0 outp dc 0 ac 0

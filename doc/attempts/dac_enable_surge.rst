@@ -3,7 +3,8 @@ dac_enable_surge and dac_gate_step
 
 Rows of the project's own in the drawn tail DAC's configuration, judged by the dac_steps bench on the extracted
 DAC: the supply current after enable overshoots its settled value by at most 10% (dac_enable_surge), and a code
-step moves the gate line by at most 5 mV (dac_gate_step). Both are missed at fast_hot and stay in signoff/pending.
+step moves the gate line by at most 5 mV (dac_gate_step). dac_gate_step is missed at fast_hot and stays in
+signoff/pending; dac_enable_surge has been met since attempt 5, for the reason given there.
 They come from the second finding of the review of the first circuit, whose enable drew 29.8 mA against 17.8 mA
 settled (67%).
 
@@ -26,6 +27,17 @@ settled (67%).
    unchanged. ``signoff sim signoff/krivco_tail_dac.toml dac_steps --corner fast_hot`` on the redrawn, extracted
    DAC: enable surge 18.4%, gate step 5.3 mV; the schematic alone gives 14.9% and 4.5 mV at fast_hot, so the
    layout's parasitics still add about 3.5 points and 0.8 mV.
+
+5. **The buffer's tail biased from a diode of its own (kept).** Not a change to the DAC: the buffer's tail mirror,
+   which sat on nbias, now takes its gate from a local diode fed with a 50 uA copy of the reference that en
+   switches, so its channel charge at enable no longer reaches the DAC's gate line, and the buffer's 2.3 mA comes
+   in over some tens of nanoseconds after enable instead of at once (design notes, section "Assembled core and repairs").
+   ``signoff sim signoff/krivco_tail_dac.toml dac_steps`` at each corner, 2026-12-25, extracted DAC: enable
+   surge 0.64% typical, 0.80% slow_cold, 2.65% fast_hot; gate step 3.40 mV typical, 4.46 mV slow_cold, 5.95 mV
+   fast_hot. The DAC's own overshoot in the first nanoseconds is unchanged; the IP's supply no longer rises above
+   its settled value by more than 10% because the buffer's current is not yet there when the DAC overshoots. The
+   gate step at fast_hot is worse than in attempt 4 (5.3 mV); with the buffer's mirror on nbias behind a series
+   switch the same run read 5.42 mV, and with the mirror removed 5.96 mV.
 
 The surge percentages of attempts 1 and 2 were not recorded; only their gate-line kicks were.
 

@@ -241,40 +241,38 @@ product's life, four or five a band search, against that stress.
 ### Tuning gain
 
 KVCO is far from constant over vtune. The inversion-mode varactors give the most gain in the middle of the range,
-87 to 125 MHz/V from 0.48 to 1.04 V in bands 0 to 14 and 70 to 81 MHz/V in band 15, and little near the ends, 25
-to 62 MHz/V from 0.2 to 0.48 V and 3 to 27 MHz/V from 1.32 to 1.6 V. Band 0 has the most gain, since there the
+83 to 113 MHz/V from 0.48 to 1.04 V in bands 0 to 14 and 66 to 78 MHz/V in band 15, and little near the ends, 25
+to 60 MHz/V from 0.2 to 0.48 V and 3 to 21 MHz/V from 1.32 to 1.6 V. Band 0 has the most gain, since there the
 varactors are the largest share of the tank's capacitance. The loop should be designed for the mid-range gain and
 hold vtune between about 0.5 and 1.3 V by its choice of band, because towards the ends its gain falls by up to a
-factor of 30. The averages of the band table under Results (42 to 78 MHz/V at typical) are straight lines between
-the ends and hide this.
+factor of 30. The averages of the band table under Results are straight lines between the ends and hide this.
 
-Run: `make kvco`, 2026-12-25, uncommitted tree on commit 681005c, at typical (tt, 1.8 V, 27 C). Three tune runs
-each calibrate at band 8, hold the landing code (13 in all three) and read every band at two vtune points from the
-transient's frequency. Source: every block from its schematic, because the tree then simulated the core from its
-schematic while the assembled core was being drawn. The frequencies run 1.0 to 2.3% above the extracted core's in
-the band table. The extracted core's gain over vtune was not measured. KVCO in MHz/V between neighbouring points:
+Run: `make kvco`, 2026-12-25, on the tree of commit 0bf59c2, at typical (tt, 1.8 V, 27 C). Three tune runs each
+calibrate at band 8, hold the landing code (13 in all three) and read every band at two vtune points from the
+transient's frequency. Source: extracted krivco_core (the assembled pair, tail DAC and bank), every other block from
+its schematic. KVCO in MHz/V between neighbouring points:
 
 | Band | 0.2 to 0.48 V | 0.48 to 0.76 V | 0.76 to 1.04 V | 1.04 to 1.32 V | 1.32 to 1.6 V | least | greatest |
 |---|---|---|---|---|---|---|---|
-| 0 | 62 | 121 | 125 | 83 | 27 | 27 | 125 |
-| 1 | 58 | 115 | 110 | 80 | 26 | 26 | 115 |
-| 2 | 54 | 113 | 104 | 76 | 23 | 23 | 113 |
-| 3 | 50 | 110 | 104 | 72 | 19 | 19 | 110 |
-| 4 | 45 | 110 | 104 | 68 | 16 | 16 | 110 |
-| 5 | 43 | 107 | 104 | 64 | 14 | 14 | 107 |
-| 6 | 40 | 105 | 104 | 60 | 11 | 11 | 105 |
-| 7 | 39 | 103 | 104 | 56 | 9 | 9 | 104 |
-| 8 | 33 | 104 | 104 | 51 | 9 | 9 | 104 |
-| 9 | 33 | 99 | 103 | 49 | 7 | 7 | 103 |
-| 10 | 31 | 97 | 102 | 46 | 6 | 6 | 102 |
-| 11 | 30 | 94 | 100 | 44 | 5 | 5 | 100 |
-| 12 | 28 | 92 | 99 | 40 | 5 | 5 | 99 |
-| 13 | 27 | 90 | 96 | 38 | 5 | 5 | 96 |
-| 14 | 25 | 87 | 95 | 35 | 4 | 4 | 95 |
-| 15 | 31 | 70 | 81 | 33 | 3 | 3 | 81 |
+| 0 | 60 | 111 | 113 | 77 | 21 | 21 | 113 |
+| 1 | 55 | 107 | 101 | 74 | 21 | 21 | 107 |
+| 2 | 51 | 105 | 102 | 71 | 18 | 18 | 105 |
+| 3 | 48 | 103 | 103 | 67 | 15 | 15 | 103 |
+| 4 | 44 | 103 | 103 | 63 | 12 | 12 | 103 |
+| 5 | 41 | 100 | 103 | 60 | 11 | 11 | 103 |
+| 6 | 39 | 98 | 103 | 56 | 9 | 9 | 103 |
+| 7 | 37 | 96 | 101 | 54 | 8 | 8 | 101 |
+| 8 | 32 | 100 | 104 | 47 | 5 | 5 | 104 |
+| 9 | 32 | 94 | 100 | 46 | 6 | 6 | 100 |
+| 10 | 30 | 91 | 98 | 44 | 5 | 5 | 98 |
+| 11 | 29 | 89 | 96 | 41 | 4 | 4 | 96 |
+| 12 | 27 | 88 | 95 | 38 | 4 | 4 | 95 |
+| 13 | 26 | 85 | 93 | 36 | 4 | 4 | 93 |
+| 14 | 25 | 83 | 91 | 34 | 3 | 3 | 91 |
+| 15 | 29 | 66 | 78 | 33 | 3 | 3 | 78 |
 
-The model's settled df/dvtune at band 8 and mid vtune, 100.5 MHz/V from extracted-core parameters (`make
-model-sweep` on commit e572b54, doc/model.rst), agrees with the 104 MHz/V here.
+The model's settled df/dvtune at band 8 and mid vtune, 99.4 MHz/V (`make model-sweep` on the tree of commit
+0bf59c2, model record), agrees with the 100 to 104 MHz/V here.
 
 ### Drift over temperature
 
@@ -282,10 +280,10 @@ At a fixed band and code the frequency falls as the chip warms, by 15.2 MHz over
 least-squares slope of -0.129 MHz/C or -53 ppm/C at band 8. Against the mid-range KVCO of about 100 MHz/V that is
 0.15 V of vtune, so a loop that locks near mid vtune and keeps its band and code stays within the range of high
 gain over the whole temperature range. A new calibration at a later enable may land on another code, which moves
-the frequency by about 4.7 MHz a code (df/dI_T of -9.2 MHz/mA at typical in doc/model.rst, 0.52 mA a code). That
-case was not run.
+the frequency by about 4.6 MHz a code (df/dI_T of -8.9 MHz/mA at typical in the model record, 0.51 mA a code).
+That case was not run.
 
-Run: `make drift`, 2026-12-25, uncommitted tree on commit 681005c, at typical process and 1.8 V, band 8, code 13,
+Run: `make drift`, 2026-12-25, on the tree of commit 0bf59c2, at typical process and 1.8 V, band 8, code 13,
 mid vtune. The start-up bench runs without calibration at each temperature and the frequency is read over the last
 50 ns of 250 ns after enable, with the tail's gate-line filter bypassed as during a search. Source: extracted
 krivco_core (the assembled pair, tail DAC and bank), every other block from its schematic. -40 C lies below the
@@ -304,16 +302,16 @@ specified range.
 |---|---|---|---|
 | vtune | 0.2 V to vdd - 0.2 V, frequency rises with it | 1.60 to 1.66 pF at 0.2 V, 0.51 to 0.62 pF at vdd/2 and 0.28 to 0.32 pF at vdd - 0.2 V over the corners. At most 6.6 pA of DC current at typical and 304 pA at fast_hot. | 17.2 nV/rtHz |
 | vvar | 1.4 V, the only value simulated | 3.26 to 3.34 pF at 1 MHz through two 20 kohm resistors, no DC current | 21.3 nV/rtHz |
-| iref | 100 uA into the pin | The pin sits at 0.77 V (fast_hot) to 0.85 V (slow_cold), where the chip's bias source must deliver its 100 uA. | IREF_NOISE |
-| vdd | 1.62 to 1.98 V | 18.0 mA at typical after calibration (CI run of commit ba0f100, extracted core) | 30.7 nV/rtHz |
+| iref | 100 uA into the pin | The pin sits at 0.77 V (fast_hot) to 0.85 V (slow_cold), where the chip's bias source must deliver its 100 uA. After done, 0.64 to 0.71 of a current on iref at 1 MHz reaches the tail. | 0.21 nA/rtHz |
+| vdd | 1.62 to 1.98 V | @@IDD@@ mA at typical after calibration (CI run of commit 0bf59c2, extracted core) | 31.1 nV/rtHz |
 
-The loads come from `make ports`, 2026-12-25, uncommitted tree on commit 681005c: the schematics of the varactor,
+The loads come from `make ports`, 2026-12-25, on the tree of commit 0bf59c2: the schematics of the varactor,
 tail DAC, buffer, detector and divider at each corner's process, supply and temperature, with the tank held at
 vdd and no oscillation. The allowed noise is the least over the corners of what each input may carry for its own
-term to reach -118 dBc/Hz (`make model-sweep` on commit e572b54, doc/model.rst, model with extracted-core
-parameters). vtune drives the varactors' sources and drains, whose gates hang from vvar through 20 kohm. A vtune
+term to reach -118 dBc/Hz (`make model-sweep` on the tree of commit 0bf59c2, model record, model with
+parameters from the extracted core); the model table under Results gives each corner's figure from the CI run. vtune drives the varactors' sources and drains, whose gates hang from vvar through 20 kohm. A vtune
 step therefore moves the frequency at once through the coupling capacitors and then settles with the gates' pole
-near 4 MHz, 150 to 190 ns to within 1% (varactor schematic, doc/model.rst). The loop filter should see that pole
+near 4 MHz, 150 to 190 ns to within 1% (varactor schematic, model record). The loop filter should see that pole
 and the capacitance above. How far vvar may move from 1.4 V was not measured.
 
 ### Output buffer
@@ -365,8 +363,15 @@ centre tap on the IP's vdd. The coil the chip uses must match that:
 
 ## Layout
 
-| krivco_pair | krivco_bank |
+krivco_core, 143.25 by 219.14 um (31392 um2), drawn by `layout/core.py` (`make layout`; picture by `make
+pictures`): the bank at the top, the pair in the middle with its tank routes mirrored up to the bank's sheets and
+the coil pins (labelled tankp and tankn, left and right under the bank), and the tail DAC below, reached by the tail
+route on the centre line. The varactor, detector, comparator, divider and buffer are not drawn.
+
+![krivco_core](layout_krivco_core.png)
+
+| krivco_pair (207 um2) | krivco_bank (6629 um2) |
 |---|---|
 | ![pair](layout_krivco_pair.png) | ![bank](layout_krivco_bank.png) |
 
-![krivco_tail_dac](layout_krivco_tail_dac.png)
+![krivco_tail_dac (14543 um2)](layout_krivco_tail_dac.png)
