@@ -47,7 +47,8 @@ Run: ``signoff run crossings/krivco_crossings.toml --only spec -v -j 3`` (the co
 three cores), 2026-12-25, on the tree of commit 0bf59c2, with the assembled core drawn and extracted as one cell
 (fingers folded, see the design notes) and every other block from its schematic. Verdict: 11 of 11 rows met, in
 1122 s. The buffer, the divider's taps and the detector bench are those of the same tree (design notes, section
-"Assembled core and repairs").
+"Assembled core and repairs"). Commit c541456 then changed the buffer's tail bias and switched the bank's rest
+string with en (same section); the crossings were not run again on that tree.
 
 .. list-table::
    :header-rows: 1

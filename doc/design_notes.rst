@@ -242,6 +242,18 @@ Simulation time
   +2.81% to +2.77%, pushing from 13.49 to 13.40 MHz/V, and the landing code stayed 13. The startup bench keeps
   7.13 ps, since it is short.
 
+- **CI stayed above 30 minutes.** Three attempts, the first two measured by ``bash .ci/run`` on a clean clone on 8
+  cores, the third on one bench: the 8.13 ps ceiling of the cal, tune and model transients (entry above; commit 0bf59c2, with the assembled core,
+  its configuration and the band-change case added: 2055 s); the cal benches' charge tolerance of 1e-14 in the
+  blocks' own benches, which shortened the bank's and core's tune runs inside CI from
+  between 108 and 140 s to between 78 and 121 s and dac_steps at fast_hot from 298 to 228 s alone, with the tests run beside the sign-off runs (commit c541456: 2108 s, on a day when each cal run took
+  about 15% longer than in the run before); and a divider with 44 fewer resistors in its rest strings, which ran
+  the start-up bench at slow_cold in 112 s, as the full one did (same machine load, 2026-12-25, not kept). The
+  CPU time of the c541456 run, 14657 s, is 30.5 minutes of all 8 cores even if packed without a gap, so no order
+  of the runs meets the aim. What is left is work that repeats: the tune bench and the model's transient each
+  calibrate at band 8 again, 0.7 us of the 1.82 and 1.48 us that they simulate at each corner, and the locked
+  rows name those benches' figures. The CI time stays in signoff/pending as ci-time.
+
 Phase-noise model
 -----------------
 

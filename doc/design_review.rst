@@ -221,8 +221,8 @@ Review of the repairs
 Review of the drawn core
 ------------------------
 
-The landed design of the drawn core was read with one CI run's raw files and logs, by three readers side by
-side (circuits, layout, model), and the planned repairs were then worked through by arithmetic. The findings
+The landed design of the drawn core was read with one CI run's raw files and logs, in three parts
+(circuits, layout, model), and the planned repairs were then worked through by arithmetic. The findings
 first marked "next" (D3's pair strips, D5, D8 to D11, the rest of D12, P5) were taken with the assembled core;
 each row says what was done and what was not.
 
@@ -321,7 +321,8 @@ each row says what was done and what was not.
      - The bench now drives the tank's third harmonic and second-harmonic common mode, as shares and phases read
        from a cal run's tank at each corner, through a coil half and the tank's capacitance a side, and reads the
        amplitude as the cal post does. It prints trip_vdd beside the cal bench's trip_vdd, read between trials
-       from peak - ref.
+       from peak - ref: 0.624, 0.617 and 0.630 of vdd against 0.627, 0.619 and 0.632 at typical, slow_cold and
+       fast_hot (CI run of commit c541456).
      - detector.trip_vdd and cal.trip_vdd at every corner in CI
    * - D11
      - Layout details: the DAC's LSB one slot off centre, no dummy MIM ring in the bank, uneven bank switch strips,

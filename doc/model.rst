@@ -124,7 +124,7 @@ unit. The model's frequency never uses the oscillator transient's frequency, whi
 Results at the corners
 ----------------------
 
-Run: ``make model-sweep`` on the tree of commit 0bf59c2, 2026-12-25, whose first step runs ``signoff sim
+Run: ``make model-sweep`` on commit c541456, 2026-12-25, whose first step runs ``signoff sim
 signoff/krivco.toml model --corner CORNER`` at each corner side by side (about 13 minutes each). Source: model
 estimates from the assembled core's extraction (pair, tail DAC, bank and the routes between them in one cell), the
 rest of the circuit from its schematic. The CI run in the README gives the same rows from signoff's own run of the
@@ -150,48 +150,48 @@ bench.
      - -122.3
      - -121.1
    * - share at 1 MHz, %: thermal / tail / gates / vvar / vtune
-     - 23.0 / 51.9 / 20.3 / 1.9 / 2.9
-     - 37.5 / 19.5 / 35.3 / 3.0 / 4.7
+     - 23.0 / 51.8 / 20.4 / 1.9 / 2.9
+     - 37.6 / 19.3 / 35.3 / 3.0 / 4.7
      - 22.3 / 54.4 / 18.6 / 1.9 / 2.8
    * - tail noise at 1 MHz (nA/sqrt(Hz)), filter resistor's share (%)
      - 0.193, 19.0
      - 0.192, 15.0
      - 0.189, 25.2
    * - df/dI_T (MHz/mA)
-     - -8.91
-     - -4.09
+     - -8.90
+     - -4.07
      - -10.36
    * - df/dvvar / df/dvtune / df/dvdd, settled (MHz/V)
-     - -83.0 / 99.4 / -13.3
-     - -86.8 / 103.3 / -5.1
-     - -81.9 / 98.7 / -16.4
+     - -83.2 / 99.4 / -13.3
+     - -86.6 / 103.0 / -5.5
+     - -81.9 / 98.6 / -16.5
    * - allowed at 1 MHz: vdd / vtune / vvar (nV/sqrt(Hz)), iref (pA/sqrt(Hz))
-     - 31.6 / 17.9 / 22.0, 289
-     - 34.1 / 17.2 / 21.3, 744
-     - 31.1 / 18.0 / 22.1, 210
+     - 31.7 / 17.9 / 22.0, 289
+     - 33.9 / 17.3 / 21.3, 749
+     - 31.2 / 18.1 / 22.1, 210
    * - model frequency error, %, at most 1
      - +0.22
      - +0.19
      - +0.22
    * - transient frequency (GHz)
      - 2.4487
-     - 2.3287
+     - 2.3288
      - 2.5692
    * - tank f0 / model frequency (GHz)
      - 2.4311 / 2.4541
-     - 2.3033 / 2.3331
-     - 2.5682 / 2.5748
+     - 2.3033 / 2.3332
+     - 2.5682 / 2.5747
    * - Groszkowski shift / reactive term (ppm)
-     - -612 / +10061
-     - -509 / +13454
-     - -764 / +3305
+     - -612 / +10076
+     - -509 / +13499
+     - -764 / +3301
    * - core capacitance (pair, bank and routes), small-signal / driven at V0 (fF)
-     - 708.1 / 647.6
-     - 782.4 / 702.7
-     - 638.2 / 610.7
+     - 708.1 / 647.7
+     - 782.4 / 702.8
+     - 638.3 / 610.7
    * - tank loss, %: inductor / core / varactor / buffer and detector
-     - 86.0 / 12.7 / 0.7 / 0.6
-     - 85.2 / 13.7 / 0.6 / 0.5
+     - 86.1 / 12.7 / 0.7 / 0.6
+     - 85.2 / 13.6 / 0.6 / 0.5
      - 86.1 / 12.5 / 0.8 / 0.6
    * - landing code, I_T (mA), V0 (V)
      - 13, 6.67, 1.186
@@ -199,7 +199,7 @@ bench.
      - 13, 6.73, 1.285
    * - F (pair term, tail term)
      - 19.8 (3.08, 14.8)
-     - 18.7 (3.04, 13.7)
+     - 18.8 (3.03, 13.7)
      - 20.2 (3.39, 14.8)
 
 The phase_noise row holds at every corner, with 2.5 dB to spare at fast_hot. The stretch row (-118 dBc/Hz at
@@ -237,7 +237,7 @@ draws the same curves from CI's run.
      - fast_hot (dBc/Hz)
    * - 10 kHz
      - -44.9
-     - -51.9
+     - -52.0
      - -43.6
    * - 100 kHz
      - -83.7
@@ -245,7 +245,7 @@ draws the same curves from CI's run.
      - -81.8
    * - 300 kHz
      - -100.6
-     - -105.4
+     - -105.5
      - -99.1
    * - 1 MHz
      - -115.5
@@ -266,12 +266,11 @@ the loop's design rather than to the output.
 Transistor check of the conversion
 ----------------------------------
 
-Run: ``make tail-fm`` on the tree of commit e572b54, outside CI (about 10 minutes for the three corners side by
+Run: ``make tail-fm`` on commit c541456, 2026-12-25, outside CI (about 13 minutes for the three corners side by
 side). It calibrates as the model's transient does, then from 750 ns drives a 2 MHz sine of 0.2 mA peak into the
 tail node and reads the frequency deviation from the zero-crossing periods of the tank voltage, fitted to a sine
-at 2 MHz. Source: the pair, tail DAC and bank extracted apart, transistor transient. This is apart from the
-model's own step, which it checks. It was not run again on the assembled core, whose model step reads -8.91,
--4.09 and -10.36 MHz/mA (results above); the table keeps the step of the same commit beside it.
+at 2 MHz. Source: the assembled core extracted, transistor transient. This is apart from the model's own step,
+which it checks; the step's column is the model's df/dI_T of the same commit (results above).
 
 .. list-table::
    :header-rows: 1
@@ -280,17 +279,19 @@ model's own step, which it checks. It was not run again on the assembled core, w
      - modulated, df/dI_T (MHz/mA), phase
      - model's step, df/dI_T (MHz/mA)
    * - typical
-     - -8.98, -1.8 deg
-     - -9.19
+     - -8.71, -1.8 deg
+     - -8.90
    * - slow_cold
-     - -3.95, -3.3 deg
-     - -4.35
+     - -3.68, -3.5 deg
+     - -4.07
    * - fast_hot
-     - -10.50, -1.5 deg
-     - -10.57
+     - -10.32, -1.5 deg
+     - -10.36
 
-The modulated figure lies within 2% of the step at typical and fast_hot and 9% below it at slow_cold, so the step
-overstates the conversion there, if anything. The small lag is the varactor gates' pole near 4 MHz.
+The modulated figure lies within 2% of the step at typical and fast_hot and 10% below it at slow_cold, so the step
+overstates the conversion there, if anything. The small lag is the varactor gates' pole near 4 MHz. On the three
+blocks extracted apart (commit e572b54) the same check gave -8.98, -3.95 and -10.50 MHz/mA against steps of -9.19,
+-4.35 and -10.57.
 
 Phase noise against tail code
 -----------------------------
@@ -312,190 +313,190 @@ calibrated code at typical. The sweep writes ``code_sweep.json``, from which the
      - L(1 MHz) (dBc/Hz)
    * - 6
      - 3.08
-     - 0.543
-     - 11.81
-     - -117.32
-     - -122.12
-     - -114.98
+     - 0.552
+     - 11.76
+     - -117.48
+     - -122.13
+     - -115.07
    * - 7
      - 3.59
-     - 0.639
-     - 12.87
-     - -118.37
-     - -121.38
-     - -115.38
+     - 0.650
+     - 12.82
+     - -118.52
+     - -121.39
+     - -115.46
    * - 8
      - 4.10
-     - 0.740
-     - 14.37
-     - -119.16
-     - -120.74
-     - -115.58
+     - 0.752
+     - 14.32
+     - -119.31
+     - -120.75
+     - -115.64
    * - 9
      - 4.62
-     - 0.835
-     - 15.49
-     - -119.88
-     - -120.16
-     - -115.68
+     - 0.847
+     - 15.44
+     - -120.02
+     - -120.17
+     - -115.73
    * - 10
      - 5.13
-     - 0.926
-     - 16.64
-     - -120.47
-     - -119.64
-     - -115.69
+     - 0.940
+     - 16.58
+     - -120.61
+     - -119.65
+     - -115.74
    * - 11
      - 5.64
-     - 1.013
-     - 17.71
-     - -120.98
-     - -119.16
-     - -115.65
+     - 1.027
+     - 17.66
+     - -121.11
+     - -119.17
+     - -115.69
    * - 12
      - 6.16
-     - 1.096
-     - 18.93
-     - -121.37
-     - -118.72
-     - -115.55
-   * - 13 (calibrated)
+     - 1.110
+     - 18.86
+     - -121.50
+     - -118.73
+     - -115.59
+   * - 13
      - 6.67
-     - 1.174
-     - 19.91
-     - -121.75
-     - -118.31
-     - -115.44
+     - 1.189
+     - 19.83
+     - -121.88
+     - -118.33
+     - -115.48
    * - 14
      - 7.18
-     - 1.249
-     - 20.87
-     - -122.09
-     - -117.93
-     - -115.32
+     - 1.265
+     - 20.77
+     - -122.22
+     - -117.95
+     - -115.35
    * - 15
      - 7.69
-     - 1.323
-     - 21.74
-     - -122.41
-     - -117.58
-     - -115.18
+     - 1.340
+     - 21.63
+     - -122.54
+     - -117.59
+     - -115.21
    * - 16
      - 8.20
-     - 1.400
-     - 22.42
-     - -122.77
-     - -117.24
-     - -115.05
+     - 1.417
+     - 22.28
+     - -122.90
+     - -117.26
+     - -115.08
    * - 17
      - 8.71
-     - 1.469
-     - 23.16
-     - -123.04
-     - -116.93
-     - -114.90
+     - 1.487
+     - 23.03
+     - -123.17
+     - -116.94
+     - -114.92
    * - 18
-     - 9.22
-     - 1.536
-     - 23.96
-     - -123.28
-     - -116.63
-     - -114.74
+     - 9.21
+     - 1.554
+     - 23.85
+     - -123.41
+     - -116.64
+     - -114.76
    * - 19
      - 9.72
-     - 1.601
-     - 24.82
-     - -123.49
-     - -116.34
-     - -114.58
+     - 1.620
+     - 24.74
+     - -123.61
+     - -116.35
+     - -114.60
    * - 20
      - 10.22
-     - 1.664
-     - 25.75
-     - -123.66
-     - -116.07
-     - -114.42
+     - 1.683
+     - 25.68
+     - -123.78
+     - -116.08
+     - -114.44
    * - 21
-     - 10.73
-     - 1.724
-     - 26.74
-     - -123.81
-     - -115.81
-     - -114.25
+     - 10.72
+     - 1.744
+     - 26.69
+     - -123.92
+     - -115.82
+     - -114.27
    * - 22
-     - 11.23
-     - 1.783
-     - 27.77
-     - -123.94
-     - -115.56
-     - -114.09
+     - 11.22
+     - 1.804
+     - 27.74
+     - -124.04
+     - -115.57
+     - -114.11
    * - 23
      - 11.72
-     - 1.841
-     - 28.85
-     - -124.05
-     - -115.32
-     - -113.93
+     - 1.862
+     - 28.83
+     - -124.15
+     - -115.33
+     - -113.95
    * - 24
-     - 12.22
-     - 1.897
-     - 29.85
-     - -124.16
-     - -115.09
-     - -113.77
+     - 12.21
+     - 1.919
+     - 29.84
+     - -124.26
+     - -115.10
+     - -113.79
    * - 25
-     - 12.71
-     - 1.951
+     - 12.70
+     - 1.973
      - 30.97
-     - -124.25
-     - -114.87
-     - -113.62
+     - -124.35
+     - -114.88
+     - -113.63
    * - 26
-     - 13.20
-     - 2.004
+     - 13.19
+     - 2.027
      - 32.09
-     - -124.33
-     - -114.65
-     - -113.46
+     - -124.42
+     - -114.67
+     - -113.48
    * - 27
-     - 13.69
-     - 2.056
+     - 13.68
+     - 2.080
      - 33.22
-     - -124.40
-     - -114.45
-     - -113.31
+     - -124.50
+     - -114.47
+     - -113.33
    * - 28
-     - 14.17
-     - 2.108
+     - 14.16
+     - 2.132
      - 34.32
-     - -124.47
-     - -114.25
-     - -113.17
+     - -124.57
+     - -114.27
+     - -113.19
    * - 29
-     - 14.65
-     - 2.157
+     - 14.64
+     - 2.181
      - 35.44
-     - -124.53
-     - -114.06
-     - -113.02
+     - -124.63
+     - -114.09
+     - -113.04
    * - 30
-     - 15.13
-     - 2.206
-     - 36.56
-     - -124.59
-     - -113.88
-     - -112.88
+     - 15.12
+     - 2.232
+     - 36.55
+     - -124.69
+     - -113.90
+     - -112.90
    * - 31
-     - 15.61
-     - 2.254
-     - 37.66
-     - -124.65
-     - -113.71
-     - -112.75
+     - 15.59
+     - 2.280
+     - 37.65
+     - -124.75
+     - -113.73
+     - -112.77
 
 The thermal term keeps falling with code, but the tail's indirect FM grows with I_T, since the units' flicker
 current grows with it while df/dI_T is held at the calibrated code's value. The total is flat within 0.4 dB from
-code 7 to 14, lowest at code 10 (-115.7 dBc/Hz), and the calibrated code gives up 0.25 dB against it. That flat
+code 7 to 14, lowest at code 10 (-115.7 dBc/Hz), and the calibrated code gives up 0.26 dB against it. That flat
 bottom rests on one sensitivity for every code; the real df/dI_T changes with amplitude, so the sweep says no more
 than that the calibrated code lies in the flat part.
 
