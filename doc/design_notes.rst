@@ -329,13 +329,13 @@ Assembled core and repairs
   reads 0.36 V across the tail after done, 0.30 V at its lowest, and 0.77 V of differential swing at the
   divider.
 - **The buffer's mirror gate pulled the tail DAC's reference.** The first repair of the headroom switched the
-  mirror's gate with en and charged it from nbias through 50 kohm. Each enable then took about 1 pC from the tail
-  DAC's reference over some 200 ns. In the DAC's own configuration (CI run of commit 0bf59c2, extracted DAC) the
+  mirror's gate with en and charged it from nbias through 50 kohm. Each enable then took the mirror's gate charge, about 1 pC by
+  estimate, from the tail DAC's reference over some 200 ns. In the DAC's own configuration (CI run of commit 0bf59c2, extracted DAC) the
   gate line moved 10.99 mV after enable at typical against 10 mV, and 5.83 mV at the first code step at
   slow_cold. The IP's supply current was still rising 100 ns after enable (16.5 mA against 18.35 mA settled at
   typical), which hid the DAC's own enable surge: the row read 9.9% at fast_hot. Putting the mirror's gate back on
-  nbias behind an 80/0.15 series switch still left 10.12 mV at fast_hot, 4.4 mV of it from the mirror's channel
-  charge as its drain rose out of triode (5.73 mV with the mirror removed; ``signoff sim
+  nbias behind an 80/0.15 series switch still left 10.12 mV at fast_hot, 4.4 mV of it from the mirror, whose channel
+  charge changes as its drain rises out of triode (5.73 mV with the mirror's gate tied to vss; ``signoff sim
   signoff/krivco_tail_dac.toml dac_steps --corner fast_hot``, 2026-12-25), and the switch took 35 mV of the
   headroom. The mirror now takes its gate from a diode of its own, a 5/0.5 finger fed with a 50 uA copy of the
   reference through a pfet mirror that en switches, so its gate charge never reaches nbias and no switch sits in
@@ -347,13 +347,14 @@ Assembled core and repairs
   en low too, so the IP drew 92.9, 80.5 and 121.5 uA in standby at typical, slow_cold and fast_hot against the
   50 uA of dac_standby (CI run of commit 0bf59c2, krivco_tail_dac). Switching the string from vdd with en, so
   that v04 and v60 fell to vss in standby, broke band 0: plates that start from vss under trial 0's swing are
-  pumped low, bits 2 and 3 still rested at 0.69 and 0.48 V against 0.96 V 60 ns after done, and pushing at band
+  pumped low, bits 2 and 3 still rested at 0.69 and 0.48 V against 0.96 V 50 to 100 ns after done, and pushing at band
   0 and slow_cold rose from 8.1 to 34.5 MHz/V (cal bench at slow_cold, 2026-12-25). A keeping string of the same
   taps cannot hold them alone while the switched string's middle hangs between the taps, so en now switches the
   string at vdd and joins its own taps to v04 and v60 through an nfet and a transmission gate, and an always-on
   keeping string of 25 units of about 20 kohm (3.6 uA) holds v04 and v60 in standby. A DC run of the divider reads
-  v60 at 0.600 of vdd with en low and 14 mV lower with en high at typical (the head switch's drop); the cal bench
-  at slow_cold then reads 8.2 MHz/V at band 0 again, and dac_steps 34.3 uA of standby at fast_hot.
+  v60 at 0.600 of vdd with en low and 14 mV lower with en high at typical (the head switch's drop); pushing at
+  band 0 and slow_cold reads 7.8 MHz/V again and dac_steps 34.3 uA of standby at fast_hot (CI run of commit
+  c541456).
 - **The bank's rest tap moved the trip.** The on-plates rested on v04, a tap of the string that also gives v50 and
   vtrip, and the charge that the plates trade at a band change moved the trip by up to 42 mV. v04 and v60 now come
   from strings of their own (previous entry). A cal run that turns band 7 to band 8 1 ns before enable (every bit toggles;
