@@ -261,7 +261,9 @@ since CI does not draw them.
 
 The whole CI run above (`bash .ci/run` on a clean clone of c541456, 8 cores, single-threaded ngspice runs side by
 side) took 2108 s, 35.1 min, against the 30 minutes that CI aims at; it is listed in `signoff/pending` as ci-time.
-Its CPU time was 14657 s, 30.5 minutes of all 8 cores even without a gap. `make check` runs the whole circuit's
+Its CPU time was 14657 s, 30.5 minutes of all 8 cores even without a gap. A second clean-clone run, of commit
+7781a22, which changed only the documentation and the wording of `signoff/pending`, took 2102 s and gave the same
+figures and verdicts. `make check` runs the whole circuit's
 configuration on all cores and the drawn blocks' configurations one after another beside it on two, then the
 tests:
 
