@@ -38,7 +38,7 @@ block's current and what the off-core coil must be):
 | Frequency | 2.211 to 2.782 GHz at typical, 2.094 to 2.904 GHz over the corners, in 16 bands that overlap by at least 33.8 MHz | CI run of commit c541456 | extracted core |
 | KVCO | 42 to 77 MHz/V at typical, each band's average over vtune | CI run of commit c541456 | extracted core |
 | KVCO over vtune | 84 to 116 MHz/V from 0.48 to 1.04 V in bands 0 to 14 (66 to 77 in band 15), falling to 3 to 21 MHz/V from 1.32 to 1.6 V, at typical | `make kvco`, 2026-12-25, on commit c541456 | extracted core |
-| Phase noise | -83.7 dBc/Hz at 100 kHz, -115.5 at 1 MHz and -139.8 at 10 MHz at typical; -118.0 and -114.5 at 1 MHz at slow_cold and fast_hot | CI run of commit c541456 | model, parameters from the extracted core |
+| Phase noise | -83.7 dBc/Hz at 100 kHz, -115.5 at 1 MHz and -139.8 at 10 MHz at typical; -118.0 and -114.5 at 1 MHz at slow_cold and fast_hot. All at band 8 and mid vtune, 2.449, 2.329 and 2.569 GHz at the three corners (slow_cold's below 2.40 GHz); the model was not run at the ends of the range, and toward 2.60 GHz the tail's df/dI_T is larger | CI run of commit c541456; frequencies from the model record | model, parameters from the extracted core |
 | Current and power | 18.3 mA, 32.9 mW at typical after calibration; 22 to 34 uA with en low | CI run of commit c541456 | extracted core (standby: extracted tail DAC) |
 | Area | core 31392 um2 (143.25 by 219.14 um): pair 207 um2, bank 6629 um2, tail DAC 14543 um2 and the routes that join them. The varactor, detector, comparator, divider and buffer are not drawn. | `make layout` | drawn layout |
 | Supply and temperature | 1.62 to 1.98 V, -20 to 100 C | the specification's ranges, whose ends every run's corners take | |
@@ -82,12 +82,12 @@ rows from `signoff run signoff/krivco.toml`). Source: extracted core, rest schem
 | cal_time, enable to done (ns) | at most 1000 | 630 | 631 | 630 |
 | amplitude, error against 0.65 vdd at band 8 (%) | within 10 | +2.4 | +1.6 | +0.8 |
 | amplitude_mismatch, ten fixed-seed samples (%) | within 10 | -3.6 to +3.4 | | |
-| pushing (MHz/V) | at most 60 | 12.6 | 3.7 | 16.1 |
+| pushing, frequency 150 to 210 ns after a 50 mV supply step, gate line still settling; not the settled pushing (MHz/V) | at most 60 | 12.6 | 3.7 | 16.1 |
 | power after calibration (mW) | at most 44 | 32.9 |  |  |
 | function_typical, output frequency at band 8 (GHz) | 2.40 to 2.60 | 2.449 |  |  |
 | function, differential swing at the divider (V) | at least 0.40 | 0.754 | 0.766 | 0.698 |
-| phase_noise, L(1 MHz) model estimate (dBc/Hz) | at most -112 | -115.5 | -118.0 | -114.5 |
-| phase_noise_stretch, model estimate (dBc/Hz) | at most -118, typical | -115.5 |  |  |
+| phase_noise, L(1 MHz) model estimate at band 8, mid vtune (dBc/Hz) | at most -112 | -115.5 | -118.0 | -114.5 |
+| phase_noise_stretch, model estimate at band 8, mid vtune (dBc/Hz) | at most -118, typical | -115.5 |  |  |
 | landing code at band 8 | | 13 | 13 | 13 |
 
 Rows of the project's own, from the same run:
@@ -96,7 +96,7 @@ Rows of the project's own, from the same run:
 |---|---|---|---|---|
 | amplitude_band_edges, band 0 / band 15 (%) | within 10 | -1.7 / +0.9 | +1.4 / -1.5 | +2.6 / +0.3 |
 | amplitude_after_band_change, band 7 to 8 just before enable (%) | within 10 | | | +0.77 |
-| pushing_band_edges, band 0 / band 15 (MHz/V) | at most 60 | 2.1 / 5.0 | 7.8 / 3.3 | 11.2 / 9.1 |
+| pushing_band_edges, band 0 / band 15, read as pushing above (MHz/V) | at most 60 | 2.1 / 5.0 | 7.8 / 3.3 | 11.2 / 9.1 |
 | startup_floor_band_15, code 6 (ns) | at most 200 | | 16.91 | |
 | device_stress_after_done, band 8 (V) | at most 1.98 | 1.76 | 1.59 | 1.93 |
 | device_stress_after_done_band_edges, band 0 / band 15 (V) | at most 1.98 | 1.56 / 1.76 | 1.43 / 1.59 | 1.74 / 1.93 |
@@ -120,8 +120,9 @@ thermal terms alone would give -121.9, -122.3 and -121.1 dBc/Hz.
 circuit's 15.9 mW because the steering DAC draws its full 16 mA at every code. Pushing at band 8 reads 12.6 and 16.1
 MHz/V at typical and fast_hot, against 2.1 and 1.3 MHz/V in the CI run of ba0f100, before the tail DAC's gate-line
 filter: at the supply step the output frequency falls by about 2.3 MHz and has come back to within 0.6 MHz of its
-old value 150 to 200 ns later, where the row reads it (cal bench at typical, same run). The cause of that slow part
-was not isolated.
+old value 150 to 210 ns later, where the row reads it (cal bench at typical, same run). The slow part is the tail
+DAC's gate line: behind its 1 Mohm filter and 15.6 pF it settles with a time constant of about 16 us, so the rows
+read neither the settled pushing nor the response to fast supply noise.
 
 In steady trial 0 (code 31, 100 ns per enable) the largest device voltage is the pair's drain to source: 2.38,
 2.21 and 2.52 V at band 8 (typical, slow_cold, fast_hot), 2.88, 2.71 and 2.99 V at band 0, and 2.13, 1.96 and
@@ -176,7 +177,7 @@ The crossings of the specification's ranges are recorded in doc/crossings.rst.
 |---|---|---|
 | clk | input | 40 MHz; must run from en until done |
 | en | input | asynchronous; low resets the FSM and drops run |
-| floor[4:0] | input | lowest code the search may return; 6 in every bench |
+| floor[4:0] | input | lowest code the search may return; must be 6 (rules of use) |
 | cmp | input | sampled on the edge that ends each trial |
 | code[4:0], cmp_clk | output | to the analog block |
 | run | output | en after two flops of the clock, cleared at once when en falls; drives the analog en |
@@ -186,11 +187,12 @@ Rules of use:
 
 - The code is calibrated for one band. After every band change the PLL must calibrate again (en low, then high),
   because the tank's loss changes with frequency and the amplitude at a frozen code moves by far more than 10%.
-- The analog en follows run, so a stopped clock leaves the oscillator off rather than at full code.
+- A clock that stops before run rises leaves the oscillator off. One that stops later holds the code in force, full
+  code (up to 3.0 V on the pair) during trial 0, so the clock must run from en until done.
 - Full code (31) drives the pair to about 3 V gate to drain. It is allowed only during trial 0 of a calibration
   (100 ns per enable); continuous operation at code 31 is not.
-- floor must be 6 or more: code 6 is the lowest shown to start the oscillator in band 15 at slow_cold, and a floor of
-  8 held band 0 at +10% of amplitude at ff, 1.62 V and 100 C.
+- floor must be 6: 6 is the lowest code shown to start band 15 at slow_cold, and a higher floor can hold band 0
+  above the amplitude limit at ff, 1.62 V and 100 C, where the search's lowest passing code is 7 (crossings record).
 
 ## Use
 
